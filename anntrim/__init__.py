@@ -1,0 +1,1 @@
+"""Anntrim production test and design scripts."""

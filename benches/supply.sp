@@ -1,0 +1,48 @@
+anntrim supply current enabled and in power-down, gate-level sequencer as transistors
+.include $ROOT/cells/anntrim.spice
+.include $ROOT/build/sequencer.spice
+
+* SUPPLIES, CLOCK AND PINS
+* Enabled from 2 us to 40 us, then powered down with the clock running.
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
+rclk clk_src clk 1k
+ven en_src 0 pwl(0 0 2.05u 0 2.06u {dvdd} 40.05u {dvdd} 40.06u 0)
+ren en_src en 1k
+rsgn trim_sign 0 1k
+vt4 t4_src 0 {dvdd}
+rt4 t4_src trim4 1k
+rt3 trim3 0 1k
+vt2 t2_src 0 {dvdd}
+rt2 t2_src trim2 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+* FOLLOWER WITH LOAD
+vsrc src 0 1.5
+rsrc src inp 1k
+xchip avdd dvdd 0 inp out out en clk trim_sign trim4 trim3 trim2 trim1 trim0 anntrim
+cload out 0 10p
+rload out mid 20k
+vmid mid 0 {vdd/2}
+
+.control
+set num_threads=1
+save i(vavdd) i(vdvdd) i(vmid) out
+tran 10n 80u
+* The load returns to mid-supply, so its current is not the part's own.
+meas tran analog_on avg i(vavdd) from=30u to=40u
+meas tran logic_on avg i(vdvdd) from=30u to=40u
+meas tran analog_off avg i(vavdd) from=60u to=80u
+meas tran logic_off avg i(vdvdd) from=60u to=80u
+let enabled_ua = -1e6*(analog_on + logic_on)
+let powerdown_ua = -1e6*(analog_off + logic_off)
+let analog_off_na = -1e9*analog_off
+let logic_off_na = -1e9*logic_off
+echo "enabled_ua = $&enabled_ua"
+echo "powerdown_ua = $&powerdown_ua"
+echo "analog_off_na = $&analog_off_na"
+echo "logic_off_na = $&logic_off_na"
+.endc
+.end
