@@ -71,15 +71,29 @@ class FollowerTester:
 
 
 # WHOLE-CIRCUIT FIXTURE
-def chip_deck(header, netlist, injected_mv):
+def cosim_sequencer(folder):
+    """The RTL sequencer for d_cosim, with $ROOT made absolute for a deck we write."""
+    text = (ROOT / "benches/sequencer_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    vvp = ROOT / "build/sequencer_pins.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"{vvp} is missing; run make rtl")
+    path = folder / "sequencer_cosim.spice"
+    path.write_text(text)
+    return path
+
+
+def chip_deck(header, netlist, sequencer, injected_mv):
+    # Supplies are up from the start; en rises at 1.05 us, just after a clock edge, and the
+    # offset is read over 12-14 us, after the 10 us wake-up of the specification.
     return f"""anntrim whole-circuit trim fixture
-{includes(header, netlist, 'build/sequencer.spice')}
+{includes(header, netlist)}
+.include {sequencer}
 .param neg=0 t4=0 t3=0 t2=0 t1=0 t0=0
-vavdd avdd 0 pwl(0 0 5u {{vdd}})
-vdvdd dvdd 0 pwl(0 0 5u {{dvdd}})
-vclk clk_src 0 pulse(0 {{dvdd}} 0.5u 5n 5n 495n 1u)
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+vclk clk_src 0 pulse(0 {{dvdd}} 0 5n 5n 495n 1u)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 10.05u 0 10.06u {{dvdd}})
+ven en_src 0 pwl(0 0 1.05u 0 1.06u {{dvdd}})
 ren en_src en 1k
 vsgn sgn_src 0 {{dvdd*neg}}
 rsgn sgn_src trim_sign 1k
@@ -105,28 +119,43 @@ vmid mid 0 {{vdd/2}}
 
 
 class ChipTester:
-    """Trim fixture on the whole circuit: code on the pins, offset read after a wake-up."""
+    """Trim fixture on the whole circuit: code on the pins, offset read after a wake-up.
 
-    def __init__(self, session, stop_us=25.0, window_us=2.0):
-        self.session = session
+    The RTL sequencer in d_cosim runs once a process, so each reading starts its own
+    ngspice on a deck that carries the code; the seed in the header keeps the draw.
+    """
+
+    def __init__(self, folder, name, text, stop_us=14.0, window_us=2.0):
+        self.folder = folder
+        self.name = name
+        self.text = text
         self.stop_us = stop_us
         self.window_us = window_us
+        self.code = 0
+        self.log = []
 
     def set_code(self, code):
-        sign, magnitude = trim.pins(code)
-        bits = [f"alterparam t{bit}={(magnitude >> bit) & 1}" for bit in range(5)]
-        self.session.run(f"alterparam neg={sign}", *bits, "reset")
+        trim.pins(code)
+        self.code = code
 
     def measure_offset_mv(self):
+        sign, magnitude = trim.pins(self.code)
+        params = " ".join(f"t{bit}={(magnitude >> bit) & 1}" for bit in range(5))
+        deck = self.folder / f"{self.name}_{self.code:+d}.sp"
+        deck.write_text(self.text.replace(".param neg=0 t4=0 t3=0 t2=0 t1=0 t0=0",
+                                          f".param neg={sign} {params}"))
         start = self.stop_us - self.window_us
-        text = self.session.run(
-            "save out src",
-            f"tran 20n {self.stop_us}u",
-            f"meas tran vout avg v(out) from={start}u to={self.stop_us}u",
-            f"meas tran vsrc avg v(src) from={start}u to={self.stop_us}u",
-            "let offset_mv = 1000*(vout-vsrc)",
-            'echo "offset_mv = $&offset_mv"',
-            "destroy all")
+        with spice.Session(deck, cwd=self.folder) as session:
+            try:
+                text = session.run(
+                    "save out src",
+                    f"tran 100n {self.stop_us}u 0 200n",
+                    f"meas tran vout avg v(out) from={start}u to={self.stop_us}u",
+                    f"meas tran vsrc avg v(src) from={start}u to={self.stop_us}u",
+                    "let offset_mv = 1000*(vout-vsrc)",
+                    'echo "offset_mv = $&offset_mv"')
+            finally:
+                self.log.append(f"* code {self.code:+d}\n" + "".join(session.log))
         return spice.figure(text, "offset_mv")
 
 
@@ -147,14 +176,14 @@ def run_offset():
 
 def run_chip():
     folder, header, netlist = environment()
+    sequencer = cosim_sequencer(folder)
     for injected in (6.0, -6.0):
-        deck = folder / f"chip_{'pos' if injected > 0 else 'neg'}.sp"
-        deck.write_text(chip_deck(header, netlist, injected))
-        with spice.Session(deck, cwd=folder) as session:
-            try:
-                result = trim.trim(ChipTester(session))
-            finally:
-                deck.with_suffix(".log").write_text("".join(session.log))
+        name = f"chip_{'pos' if injected > 0 else 'neg'}"
+        tester = ChipTester(folder, name, chip_deck(header, netlist, sequencer, injected))
+        try:
+            result = trim.trim(tester)
+        finally:
+            (folder / f"{name}.log").write_text("".join(tester.log))
         print(f"injected_mv = {injected:.1f}")
         print(f"untrimmed_mv = {result.untrimmed_mv:.4f}")
         print(f"code = {result.code}")

@@ -9,7 +9,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 # ngspice keeps going after these, so they are caught from the text
 FAILURES = ("error", "timestep too small", "simulation(s) aborted", "singular matrix",
-            "no such vector", "measure interrupted", "failed", "cannot compute")
+            "no such vector", "measure interrupted", "failed", "cannot compute",
+            # d_cosim: a co-simulator that did not start gives no events, and no error
+            "can not be reused", "mismatched xspice")
 # ngspice asks this on a netlist it could not expand, and then waits for ever
 PROMPT = "y/n ?"
 

@@ -3,18 +3,19 @@ anntrim supply current enabled and in power-down, gate-level sequencer as transi
 .include $ROOT/build/sequencer.spice
 
 * SUPPLIES, CLOCK AND PINS
-* Enabled from 2 us to 40 us, then powered down with the clock running.
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
+* Supplies ramp up over the first microsecond from zero, as the flops have no DC operating
+* point to start from; enabled from 2 us to 40 us, then powered down with the clock running.
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vclk clk_src 0 pulse(0 {dvdd} 1u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 2.05u 0 2.06u {dvdd} 40.05u {dvdd} 40.06u 0)
 ren en_src en 1k
 rsgn trim_sign 0 1k
-vt4 t4_src 0 {dvdd}
+vt4 t4_src 0 pwl(0 0 1u {dvdd})
 rt4 t4_src trim4 1k
 rt3 trim3 0 1k
-vt2 t2_src 0 {dvdd}
+vt2 t2_src 0 pwl(0 0 1u {dvdd})
 rt2 t2_src trim2 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
@@ -30,7 +31,7 @@ vmid mid 0 {vdd/2}
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmid) out
-tran 10n 80u
+tran 10n 80u uic
 * The load returns to mid-supply, so its current is not the part's own.
 meas tran analog_on avg i(vavdd) from=30u to=40u
 meas tran logic_on avg i(vdvdd) from=30u to=40u

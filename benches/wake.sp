@@ -1,15 +1,17 @@
 anntrim wake-up: enable to output within 0.5 mV, RTL sequencer in d_cosim
 .include $ROOT/cells/anntrim.spice
 .include $ROOT/benches/sequencer_cosim.spice
-.param vin=1.3
 
 * SUPPLIES, CLOCK AND PINS
-* Enabled from 2 us to 20 us, powered down to 30 us, then enabled 50 ns after a clock edge.
+* The RTL sequencer runs once a process, so one transient holds both wakes: enabled from
+* 2 us to 20 us, powered down to 30 us, woken 50 ns after a clock edge with the input at
+* 1.3 V, powered down again at 50 us, input moved to 1.7 V, woken again at 60 us.
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
 rclk clk_src clk 1k
-ven en_src 0 pwl(0 0 2.05u 0 2.06u {dvdd} 20.05u {dvdd} 20.06u 0 30.05u 0 30.06u {dvdd})
+ven en_src 0 pwl(0 0 2.05u 0 2.06u {dvdd} 20.05u {dvdd} 20.06u 0 30.05u 0 30.06u {dvdd}
++ 50.05u {dvdd} 50.06u 0 60.05u 0 60.06u {dvdd})
 ren en_src en 1k
 rsgn trim_sign 0 1k
 rt4 trim4 0 1k
@@ -19,7 +21,7 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 * FOLLOWER WITH LOAD
-vsrc src 0 {vin}
+vsrc src 0 pwl(0 1.3 52u 1.3 53u 1.7)
 rsrc src inp 1k
 xchip avdd dvdd 0 inp out out en clk trim_sign trim4 trim3 trim2 trim1 trim0 anntrim
 cload out 0 10p
@@ -28,17 +30,19 @@ vmid mid 0 {vdd/2}
 
 .control
 set num_threads=1
-foreach vin 1.3 1.7
-  alterparam vin = $vin
-  reset
-  save out
-  tran 10n 55u
-  meas tran final avg v(out) from=50u to=55u
-  let error = abs(v(out) - final)
-  meas tran last when error=0.5m cross=last from=30.05u
-  let settle_us = (last - 30.05u)*1e6
-  echo "settle_us = $&settle_us"
-  destroy all
-end
+save out
+tran 10n 85u
+meas tran final_low avg v(out) from=45u to=50u
+meas tran final_high avg v(out) from=80u to=85u
+let error_low = abs(v(out) - final_low)
+let error_high = abs(v(out) - final_high)
+meas tran last_low when error_low=0.5m cross=last from=30.05u to=50u
+meas tran last_high when error_high=0.5m cross=last from=60.05u to=85u
+let settle_low = (last_low - 30.05u)*1e6
+let settle_high = (last_high - 60.05u)*1e6
+echo "settle_us = $&settle_low"
+echo "settle_us = $&settle_high"
+echo "final_low_v = $&final_low"
+echo "final_high_v = $&final_high"
 .endc
 .end

@@ -32,6 +32,8 @@ def test_failure_lines():
     assert spice.failure("ok\nError: unknown subckt\n") == "Error: unknown subckt"
     assert spice.failure("doAnalyses: TRAN:  Timestep too small\n")
     assert spice.failure("Note: No compatibility mode selected!\nfine\n") is None
+    assert spice.failure("This VVP simulation has already run and can not be reused\n")
+    assert spice.failure("Warning: mismatched XSPICE/co-simulator input counts: 9/0.\n")
 
 
 def test_session_reads_a_known_divider(tmp_path):
