@@ -4,8 +4,10 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl test pytest signoff clean
 
+# PRODUCTION TRIM AT TYPICAL
 all: rtl
-	signoff sim signoff/anntrim.toml chip --corner tt
+	signoff sim --out build/trim signoff/anntrim.toml chip --corner tt
+	@grep -h -E '^(injected_mv|untrimmed_mv|code|residual_mv) =' build/trim/spec/chip/tt/command.log
 
 rtl: build/sequencer.spice build/sequencer_pins.vvp
 

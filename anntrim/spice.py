@@ -45,10 +45,18 @@ def figure(text, name):
 
 
 def failure(text):
-    """The first line of text that reports a failure, or None."""
-    for line in text.splitlines():
+    """The first line of text that reports a failure, or None.
+
+    A singular matrix at the first Newton step of an operating point is recovered by gmin or
+    source stepping; it counts only when no completed stepping follows it.
+    """
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         lowered = line.lower()
         if any(word in lowered for word in FAILURES) and "compatibility" not in lowered:
+            if "singular matrix" in lowered and any(
+                    "stepping completed" in later.lower() for later in lines[index + 1:]):
+                continue
             return line.strip()
     return None
 

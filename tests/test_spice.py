@@ -36,6 +36,16 @@ def test_failure_lines():
     assert spice.failure("Warning: mismatched XSPICE/co-simulator input counts: 9/0.\n")
 
 
+def test_singular_matrix_counts_unless_stepping_recovers():
+    singular = "Warning: singular matrix:  check node x.m4\n"
+    assert spice.failure(singular + "Note: Starting dynamic gmin stepping\n")
+    assert spice.failure(singular) == singular.strip()
+    recovered = singular + "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert spice.failure(recovered) is None
+    # A recovery before the warning does not cover it.
+    assert spice.failure("Note: Dynamic gmin stepping completed\n" + singular)
+
+
 def test_session_reads_a_known_divider(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text("divider\n.param top=1k\nv1 a 0 3.3\nr1 a b {top}\nr2 b 0 2k\n.end\n")
