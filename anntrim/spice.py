@@ -12,6 +12,9 @@ FAILURES = ("error", "timestep too small", "simulation(s) aborted", "singular ma
             "no such vector", "measure interrupted", "failed", "cannot compute",
             # d_cosim: a co-simulator that did not start gives no events, and no error
             "can not be reused", "mismatched xspice")
+# an operating-point method that failed, and the lines that tell that a later one succeeded
+RECOVERABLE = ("singular matrix", "gmin stepping failed", "source stepping failed")
+RECOVERED = ("stepping completed", "transient op finished successfully")
 # ngspice asks this on a netlist it could not expand, and then waits for ever
 PROMPT = "y/n ?"
 
@@ -47,18 +50,30 @@ def figure(text, name):
 def failure(text):
     """The first line of text that reports a failure, or None.
 
-    A singular matrix at the first Newton step of an operating point is recovered by gmin or
-    source stepping; it counts only when no completed stepping follows it.
+    A singular matrix at the first Newton step of an operating point, and a failed gmin or
+    source stepping, are recovered by the next method that ngspice tries (gmin stepping,
+    source stepping, then a transient to the operating point); they count only when no
+    completed method follows them.
     """
     lines = text.splitlines()
     for index, line in enumerate(lines):
         lowered = line.lower()
         if any(word in lowered for word in FAILURES) and "compatibility" not in lowered:
-            if "singular matrix" in lowered and any(
-                    "stepping completed" in later.lower() for later in lines[index + 1:]):
+            if any(step in lowered for step in RECOVERABLE) and _recovered(lines[index + 1:]):
                 continue
             return line.strip()
     return None
+
+
+def _recovered(lines):
+    """Whether a later method completes the same analysis (before the next one starts)."""
+    for line in lines:
+        lowered = line.lower()
+        if lowered.startswith("doing analysis"):
+            return False
+        if any(done in lowered for done in RECOVERED):
+            return True
+    return False
 
 
 class Session:

@@ -32,9 +32,6 @@ cload out 0 10p
 rload out mid 20k
 vmid mid 0 {vdd/2}
 
-* The kit's logic cells stall gear integration at the clock edges (time step too small),
-* so this deck integrates by trapezoids.
-.option method=trap
 
 .control
 set num_threads=1

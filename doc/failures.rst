@@ -78,8 +78,33 @@ The gate-level benches stalled on the clock node
 
 Seen: the supply and ramp benches stopped with "timestep too small" and trouble
 with node ``clk`` or ``en``, at a clock edge after the bias came up or while dvdd was
-still low. Gear integration stalled at the first edges, and a looser tolerance stalled
-later. Cause: the clock and en reached the kit cells through 1 kohm, which leaves those
-nodes soft against the cells' internal switching. Fix: both come from 50 ohm bench
-drivers, as from a bench generator, and the gate-level decks integrate by trapezoids
-at the project's tolerance.
+still low. A looser tolerance only moved the stall later. Cause: the clock and en
+reached the kit cells through 1 kohm, which leaves those nodes soft against the
+cells' internal switching. Trapezoidal integration then got the supply bench through
+27 C but stalled at the falling en at 85 C (16.05 us), and the ramp bench at 56 us,
+again on ``clk``. Fix: both pins come from 50 ohm bench drivers, as from a bench
+generator, and the decks keep the project's Gear integration; with that the supply
+bench ran to its end at 27 C and 85 C.
+
+The gate-level transients still stop at some corners
+----------------------------------------------------
+
+Seen: with 50 ohm pin drivers and Gear integration, the supply bench runs to its end at
+tt (27 C and 85 C) and ss_cold (85 C), but at ff_hot (85 C) it stops at 6.5 us with
+"timestep too small", and the ramp bench stops between 25 us and 42 us, always at a
+clock edge, after the bias has come up. The node named is only the first free node of
+the deck (``clk``, ``en`` or ``trim_sign``), and the r3_cmc resistors report voltages
+beyond their vmax at the stop, so Newton diverges over the whole circuit rather than at
+one node. The sequencer alone, as the same kit cells with the same drivers, ran 40 us at
+ff_hot without a stop (6.7 CPU s a microsecond).
+
+Tried on the ramp deck at tt, each stopping at a clock edge: trapezoidal integration
+(56 us), trapezoids with xmu 0.4 (3 us), 10 pF on the clock line (41 us), Gear of order
+one (26 us), an ideal clock source (40 us), itl4 100 (31 us), abstol 1e-11 (36 us),
+abstol with vntol 5e-6 and rshunt 1e12 (6 us), vntol 1e-5 with abstol 1e-11 (34 us),
+vntol 5e-5 (3 us), gmin 1e-11 (31 us), KLU (3 us), 50 ns clock edges (2 us), reltol
+1e-3 (3 us), and a 20 ns or 100 ns step limit (36 us, 42 us). On the supply deck at
+ff_hot, reltol 1e-3 (3.5 us) and a 20 ns step limit (2.5 us).
+
+Open: the cause inside the circuit's matrix is not found. ramp_changes has no figure
+yet and supply_powerdown has none at ff_hot; both stand in the pending list.

@@ -46,6 +46,20 @@ def test_singular_matrix_counts_unless_stepping_recovers():
     assert spice.failure("Note: Dynamic gmin stepping completed\n" + singular)
 
 
+def test_failed_stepping_counts_unless_a_later_method_completes():
+    steps = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+             "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+             "Warning: source stepping failed\n")
+    assert spice.failure(steps) == "Warning: Dynamic gmin stepping failed"
+    assert spice.failure(steps + "Note: Transient op started\n"
+                         "Note: Transient op finished successfully\n") is None
+    assert spice.failure(steps + "Note: Transient op started\nWarning: Transient op failed\n")
+    # A success in the next analysis does not cover a failure in this one.
+    later = ("Doing analysis at TEMP = 27.000000\nNote: Starting dynamic gmin stepping\n"
+             "Note: Dynamic gmin stepping completed\n")
+    assert spice.failure(steps + later) == "Warning: Dynamic gmin stepping failed"
+
+
 def test_session_reads_a_known_divider(tmp_path):
     deck = tmp_path / "divider.sp"
     deck.write_text("divider\n.param top=1k\nv1 a 0 3.3\nr1 a b {top}\nr2 b 0 2k\n.end\n")

@@ -34,31 +34,30 @@ releases the output clamp.
 
 ## Results
 
-Figures at the typical corner (tt, 3.3 V, 27 C, dvdd 1.2 V) on the schematic, with
-estimated wire loads. Each comes from `signoff sim signoff/anntrim.toml BENCH --corner tt`
-with the bench named in the table. The other corners run in CI; what is not met yet is
-in `signoff/pending`.
+Figures on the schematic, with estimated wire loads, from
+`signoff sim signoff/anntrim.toml BENCH` with the bench named in the table, at every
+corner that the row names (tt: 3.3 V, 27 C, dvdd 1.2 V; ss_cold: ss, 3.0 V, -40 C,
+dvdd 1.08 V; ff_hot: ff, 3.6 V, 85 C, dvdd 1.32 V; some rows add temperatures or
+supplies). The worst figure is given with where it fell. What is not met or not built
+yet is in `signoff/pending`.
 
-| Row | Limit | Figure | Bench |
+| Row | Limit | Worst figure (where) | Bench |
 |---|---|---|---|
-| function_typical | -0.3 to 0.3 mV | -0.198 mV (+6 mV injected), +0.136 mV (-6 mV injected) | chip |
-| offset_trimmed | -0.3 to 0.3 mV | -0.19 to -0.07 mV on 3 mismatch samples (4 run, see below) | offset, `--samples 4` |
-| trim_step | 0.32 to 0.48 mV | 0.428 to 0.453 mV at 3.0, 3.3 and 3.6 V | trim |
-| trim_monotonic | 0 reversals | 0 | trim |
-| trim_range | at least 9 mV | 10.8 mV at -40 C, 13.7 mV at 27 C, 16.4 mV at 85 C | trim |
-| dc_gain | at least 74 dB | 94.6 dB (85 C) to 105.2 dB (-40 C) | gain |
-| phase_margin | at least 55 degrees | 79.9 (-40 C), 80.4 (85 C) | stability |
-| output_swing | at least 1.0 V | 2.39 V (-40 C), 2.65 V (85 C) | swing |
-| noise_10k (stretch) | at most 25 nV/rtHz | 16.9 nV/rtHz | noise |
-| wake_time | at most 10 us | 5.64 us (input 1.3 V), 5.56 us (input 1.7 V) | wake |
-| bias_startup | at most 10 us | 0 us after the slow avdd ramp, 1.35 us from en | startup |
-| supply_enabled | at most 220 uA | 106.9 uA | supply |
-| supply_powerdown | at most 0.5 uA | 0.034 uA at 27 C | supply |
-| ramp_changes | 0 switches | see `signoff/pending` | ramp |
-
-The fourth offset sample of that run stopped on an ngspice singular-matrix warning
-that gmin stepping then cleared; the bench now accepts a warning that a completed
-stepping follows.
+| function_typical | -0.3 to 0.3 mV | -0.198 mV with +6 mV injected (code -14), +0.136 mV with -6 mV (code +14), tt | chip |
+| offset_trimmed | -0.3 to 0.3 mV | -0.198 to +0.195 mV over 30 mismatch samples, tt | offset |
+| offset_untrimmed | reported | -1.07 to +0.90 mV, sigma 0.50 mV, 30 samples, tt | offset |
+| trim_step | 0.32 to 0.48 mV | 0.425 to 0.458 mV (ff_hot, 3.6 V) at 27 C, 3.0 and 3.6 V | trim |
+| trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, all corners | trim |
+| trim_range | at least 9 mV | 10.66 mV (ss_cold, -40 C) | trim |
+| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C, output at mid-supply plus or minus 0.5 V) | gain |
+| phase_margin | at least 55 degrees | 78.4 degrees (ff_hot, -40 C) | stability |
+| output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | swing |
+| noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | noise |
+| wake_time | at most 10 us | 6.35 us (ss_cold); 5.56 and 5.64 us at tt | wake |
+| bias_startup | at most 10 us | 1.57 us from en (ss_cold); 0 us after a slow avdd ramp | startup |
+| supply_enabled | at most 220 uA | 106.9 uA, tt | supply |
+| supply_powerdown | at most 0.5 uA | 0.147 uA (tt, 85 C); 0.035 uA (ss_cold, 85 C); no figure at ff_hot, where the transient stops (see `doc/failures.rst`) | supply |
+| ramp_changes | 0 switches | no figure yet: the gate-level transient stops at a clock edge between 25 and 42 us (see `doc/failures.rst`) | ramp |
 
 ## Use
 
