@@ -4,28 +4,27 @@ anntrim trim segments through supply ramps, gate-level sequencer as transistors
 
 * SUPPLY SEQUENCE
 * One transient walks through every ramp case; each counted window below is one ramp.
-* Fast ramps take 5 us, slow ones 15 and 30 us. A ramp with en high that outlasts the
-* enable-age count (b, d) must end before the trims are released, which then waits 2048
-* cycles.
-*        0-5 us    dvdd up, avdd absent, en tied to dvdd: the flops and level_down start
+* Fast ramps take 3 us, slow ones 15 us. A ramp with en high that outlasts the enable-age
+* count (b, d) must end before the trims are released, which then waits 2048 cycles.
+*        0-3 us    dvdd up, avdd absent, en tied to dvdd: the flops and level_down start
 *                  with no avdd (nothing can switch; counting starts with b)
-*   b    6-36 us   avdd up in 30 us, dvdd up, en high
-*   c   45-50 us   avdd down in 5 us, dvdd up, en high, trims driven
-*   d   51-56 us   avdd up in 5 us, dvdd up, en high
-*   e   65-70 us   dvdd down in 5 us, avdd up, en tied to dvdd, trims driven
-*   f   71-76 us   avdd down in 5 us, dvdd absent
-*   g   77-82 us   avdd up in 5 us, dvdd absent
-*   h   83-98 us   dvdd up in 15 us, avdd up, en tied to dvdd
-*   i  100-105 us  dvdd down in 5 us, avdd up, en low
-*   k  106-111 us  dvdd up in 5 us, avdd up, en low
-*   l  121-126 us  avdd down in 5 us, dvdd up, en low, trims latched
-*   m  127-132 us  avdd up in 5 us, dvdd up, en low
-* en low then high at 37/38 and 57/58 us gives a normal start with the trims driven; en
-* falls at 99 us, is high from 112 to 120 us, and then leaves the trims latched.
-vavdd avdd 0 pwl(0 0 6u 0 36u {vdd} 45u {vdd} 50u 0 51u 0 56u {vdd} 71u {vdd} 76u 0
-+ 77u 0 82u {vdd} 121u {vdd} 126u 0 127u 0 132u {vdd})
-vdvdd dvdd 0 pwl(0 0 5u {dvdd} 65u {dvdd} 70u 0 83u 0 98u {dvdd} 100u {dvdd} 105u 0
-+ 106u 0 111u {dvdd})
+*   b    4-19 us   avdd up in 15 us, dvdd up, en high
+*   c   27-30 us   avdd down in 3 us, dvdd up, en high, trims driven
+*   d   31-34 us   avdd up in 3 us, dvdd up, en high
+*   e   41-44 us   dvdd down in 3 us, avdd up, en tied to dvdd, trims driven
+*   f   45-48 us   avdd down in 3 us, dvdd absent
+*   g   49-52 us   avdd up in 3 us, dvdd absent
+*   h   53-68 us   dvdd up in 15 us, avdd up, en tied to dvdd
+*   i   70-73 us   dvdd down in 3 us, avdd up, en low
+*   k   74-77 us   dvdd up in 3 us, avdd up, en low
+*   l   86-89 us   avdd down in 3 us, dvdd up, en low, trims latched
+*   m   90-93 us   avdd up in 3 us, dvdd up, en low
+* en low then high at 20/21 and 35/36 us gives a normal start with the trims driven; en
+* falls at 69 us, is high from 78 to 85 us, and then leaves the trims latched.
+vavdd avdd 0 pwl(0 0 4u 0 19u {vdd} 27u {vdd} 30u 0 31u 0 34u {vdd} 45u {vdd} 48u 0
++ 49u 0 52u {vdd} 86u {vdd} 89u 0 90u 0 93u {vdd})
+vdvdd dvdd 0 pwl(0 0 3u {dvdd} 41u {dvdd} 44u 0 53u 0 68u {dvdd} 70u {dvdd} 73u 0
++ 74u 0 77u {dvdd})
 
 * CLOCK AND PINS
 * The clock and en drivers run on dvdd, so their levels follow it. They have the 50 ohm
@@ -34,8 +33,8 @@ vck ck 0 pulse(0 1 0.3u 5n 5n 495n 1u)
 bclk clk_src 0 v = v(dvdd)*v(ck)
 rclk clk_src clk 50
 cclk clk 0 1p
-ven en_sched 0 pwl(0 1 37u 1 37.01u 0 38u 0 38.01u 1 57u 1 57.01u 0 58u 0 58.01u 1
-+ 99u 1 99.01u 0 112u 0 112.01u 1 120u 1 120.01u 0)
+ven en_sched 0 pwl(0 1 20u 1 20.01u 0 21u 0 21.01u 1 35u 1 35.01u 0 36u 0 36.01u 1
++ 69u 1 69.01u 0 78u 0 78.01u 1 85u 1 85.01u 0)
 ben en_src 0 v = v(dvdd)*v(en_sched)
 ren en_src en 50
 cen en 0 1p
@@ -56,18 +55,22 @@ cload out 0 10p
 rload out mid 20k
 bmid mid 0 v = v(avdd)/2
 
-* The level_down node starts charged, as leakage could leave it while avdd is absent (a);
+* The level_down node starts charged, as leakage could leave it while avdd is absent;
 * the weak pull-down must clear it before avdd ramps with en high (b).
 .ic v(xchip.xana.xld.sense)={dvdd}
+
+* The gate-level circuit stopped with "timestep too small" at clock edges at the project's
+* reltol of 1e-4 (doc/failures.rst); at 1e-5 it runs through, at about three times the CPU.
+.option reltol=1e-5
 
 .control
 set num_threads=1
 save avdd v(xchip.xana.sl5) v(xchip.xana.sl4) v(xchip.xana.sl3) v(xchip.xana.sl2)
 + v(xchip.xana.sl1) v(xchip.xana.sl0) v(xchip.xana.sr5) v(xchip.xana.sr4) v(xchip.xana.sr3)
 + v(xchip.xana.sr2) v(xchip.xana.sr1) v(xchip.xana.sr0)
-tran 10n 133u 0 500n uic
+tran 10n 94u 0 500n uic
 let tend = time[length(time)-1]
-if tend < 132.9u
+if tend < 93.9u
   echo "ramp: transient stopped at $&tend s"
   quit
 end
@@ -77,8 +80,8 @@ end
 * a latch that powers up in the wrong state counts, and a down ramp counts until 1.0 V.
 let npts = length(time)
 let alive = avdd ge 1.0
-compose wstart values 6u 45u 51u 65u 71u 77u 83u 100u 106u 121u 127u
-compose wstop values 36u 50u 56u 70u 76u 82u 98u 105u 111u 126u 132u
+compose wstart values 4u 27u 31u 41u 45u 49u 53u 70u 74u 86u 90u
+compose wstop values 19u 30u 34u 44u 48u 52u 68u 73u 77u 89u 93u
 let total = 0
 let k = 0
 foreach win b c d e f g h i k l m

@@ -33,6 +33,10 @@ rload out mid 20k
 vmid mid 0 {vdd/2}
 
 
+* The gate-level circuit stopped with "timestep too small" at clock edges at the project's
+* reltol of 1e-4 (doc/failures.rst); at 1e-5 it runs through, at about three times the CPU.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd) i(vmid) out

@@ -45,8 +45,10 @@ Findings of the plan's review
      - ready_n from the bias (avdd above 2.7 V, dvdd above 0.95 V, bias running),
        shifted down to dvdd; set and reset trim shifters that hold with both inputs
        low; trims gated by the raw ready_n.
-     - blk_level_down and blk_level_shifter benches; the ramp bench (ramp_changes)
-       has no figure yet, as its transient stops at a clock edge (pending).
+     - blk_level_down and blk_level_shifter benches; ramp bench (ramp_changes): 0
+       changes in eight of its eleven windows at tt, but 7 in each fast avdd
+       up-ramp that follows a 1 us dropout, where the trim shifters return to
+       their old state (open, pending).
    * - 5
      - Wake-up slews at the wrong rate from a clamp to vss.
      - serious
@@ -89,30 +91,31 @@ Cases of the second reading
        ready later than 7 cycles means a supply was still ramping, and the trims then
        wait 2048 cycles (about 2 ms) before release, longer than the slowest ramp,
        which is stated as 1 ms. A normal start keeps the two-cycle release.
-     - ramp bench, windows b (avdd up in 30 us with en high) and d (5 us), which
-       has no figure yet: its transient stops at a clock edge (pending). The 1 ms
-       ramp itself is not simulated: the gate-level circuit runs at about 7 CPU
-       seconds a microsecond.
+     - ramp bench, windows b (avdd up in 15 us with en high, 0 changes at tt) and
+       d (3 us after a 1 us dropout: 7 changes, from the level shifters, not the
+       release; pending). The 1 ms ramp itself is not simulated: the gate-level
+       circuit runs at about 14 CPU seconds a microsecond.
    * - 2
      - ready_n could read ready while avdd is absent, because the level_down node
        floats.
      - An always-on weak HV NMOS pull-down on the node, which the bias-gated pull-up
        overcomes once the bias runs.
      - blk_level_down bench (node started charged to dvdd with avdd absent); the
-       ramp bench starts the node charged before window b, but has no figure yet.
+       ramp bench starts the node charged before window b (0 changes at tt).
    * - 3
      - The trim shifter had nothing to hold its low output low with both inputs low.
      - Weak cross-coupled HV NMOS make the shifter a static latch that the input
        pull-downs overpower; separate set and reset ports, matched by the sequencer.
-     - blk_level_shifter bench; ramp bench windows f and g (avdd with dvdd absent),
-       no figure yet.
+     - blk_level_shifter bench; ramp bench windows f and g (avdd with dvdd
+       absent): f counts 0, g counts 7 after a 1 us dropout, which the held latch
+       does not yet survive (open, pending).
    * - 4
      - A power-up with en tied high never reset the sequencer.
      - Every flop but the enable age is reset asynchronously while en is low or
        ready_n reads not ready, and set and reset are both low in reset, so the
        latches hold. The age counter only shortens or lengthens the wait.
-     - ramp bench: dvdd up with en tied to dvdd at its start and in window h, no
-       figure yet. A test from
+     - ramp bench: dvdd up with en tied to dvdd at its start and in window h (0
+       changes at tt). A test from
        random flop states needs the logic bench, which is not built; it is on the
        pending list.
    * - 5

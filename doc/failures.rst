@@ -86,25 +86,60 @@ again on ``clk``. Fix: both pins come from 50 ohm bench drivers, as from a bench
 generator, and the decks keep the project's Gear integration; with that the supply
 bench ran to its end at 27 C and 85 C.
 
-The gate-level transients still stop at some corners
-----------------------------------------------------
+The gate-level transients still stopped at some corners
+-------------------------------------------------------
 
-Seen: with 50 ohm pin drivers and Gear integration, the supply bench runs to its end at
-tt (27 C and 85 C) and ss_cold (85 C), but at ff_hot (85 C) it stops at 6.5 us with
-"timestep too small", and the ramp bench stops between 25 us and 42 us, always at a
-clock edge, after the bias has come up. The node named is only the first free node of
-the deck (``clk``, ``en`` or ``trim_sign``), and the r3_cmc resistors report voltages
-beyond their vmax at the stop, so Newton diverges over the whole circuit rather than at
-one node. The sequencer alone, as the same kit cells with the same drivers, ran 40 us at
-ff_hot without a stop (6.7 CPU s a microsecond).
+Seen: with 50 ohm pin drivers and Gear integration, the supply bench ran to its end at
+tt (27 C and 85 C) and ss_cold (85 C), but at ff_hot (85 C) it stopped at 6.5 us with
+"timestep too small", and the ramp bench stopped between 25 us and 46 us, nearly always
+at or within a few nanoseconds of a clock edge, after the bias had come up. The node
+named is the first free node of the deck (``clk``, ``en`` or ``trim_sign``), and the
+r3_cmc resistors report voltages beyond their vmax at the stop, so Newton fails over the
+whole circuit rather than at one node. The sequencer alone, as the same kit cells with
+the same drivers, ran 40 us at ff_hot without a stop (6.7 CPU s a microsecond).
 
 Tried on the ramp deck at tt, each stopping at a clock edge: trapezoidal integration
 (56 us), trapezoids with xmu 0.4 (3 us), 10 pF on the clock line (41 us), Gear of order
 one (26 us), an ideal clock source (40 us), itl4 100 (31 us), abstol 1e-11 (36 us),
 abstol with vntol 5e-6 and rshunt 1e12 (6 us), vntol 1e-5 with abstol 1e-11 (34 us),
 vntol 5e-5 (3 us), gmin 1e-11 (31 us), KLU (3 us), 50 ns clock edges (2 us), reltol
-1e-3 (3 us), and a 20 ns or 100 ns step limit (36 us, 42 us). On the supply deck at
-ff_hot, reltol 1e-3 (3.5 us) and a 20 ns step limit (2.5 us).
+1e-3 (3 us), a 20 ns or 100 ns step limit (36 us, 42 us), a 1 ns print step (36 us), and,
+to find the part, LV input inverters in the level shifters (36 us), the MIM capacitors
+as plain capacitors (31 us) and the rppd resistors as plain resistors (46 us). On the
+supply deck at ff_hot: reltol 1e-3 (3.5 us), a 20 ns step limit (2.5 us), the trim
+level shifters' inputs grounded (6.5 us), the level shifters' MIM capacitors as plain
+capacitors (9.5 us); without the twelve trim level shifters it ran through.
 
-Open: the cause inside the circuit's matrix is not found. ramp_changes has no figure
-yet and supply_powerdown has none at ff_hot; both stand in the pending list.
+Fix: the two gate-level decks tighten reltol to 1e-5, and both then ran to their end
+(ramp at tt in 1870 s for the 133 us sequence, supply at ff_hot in 437 s). The cost is
+about three times the CPU, so the ramp sequence was shortened to 94 us with 3 us fast
+ramps. Which device's equations make Newton fail at 1e-4 is not found.
+
+Power-down current over its limit at ff_hot
+-------------------------------------------
+
+Seen: the supply bench at ff_hot and 85 C reads 0.864 uA in power-down against the
+0.5 uA limit: 0.031 uA from avdd and 0.832 uA from dvdd at 1.32 V (supply bench,
+schematic). At tt and 85 C dvdd gives 0.124 uA, at ss_cold and 85 C 0.013 uA. Cause:
+the gate-level sequencer, 117 kit cells with 19 flops, leaks about 7 nA a cell at the
+fast corner; the clock gate stops its switching but not its leakage, and the plan's
+0.2 uA for dvdd did not count the 12-bit count that the 2048-cycle ramp hold needs.
+Open: the planned fix switches the sequencer's supply off with en through a header and
+keeps only the output gates (an AND with en on each set, reset and clamp line, and the
+en inverter for bias_en_n) on dvdd, so that the trims hold and the bias and clamp stay
+off; the enable-age count must then start from reset when the header closes.
+
+Trim latches come back in their old state after a short avdd dropout
+--------------------------------------------------------------------
+
+Seen: the ramp bench at tt counts 7 switches that turn on in each of windows d, g and m,
+the 3 us avdd up-ramps that follow 1 us with avdd at zero (with en high, with dvdd
+absent, and with en low); the other eight windows count none (ramp bench, schematic,
+reltol 1e-5). The 7 are the switches that code +21 had on before avdd fell, so the
+shifters return to the state they held instead of powering up with out low. Likely
+cause, not yet shown by a run of the level shifter alone: after 1 us at zero the latch
+nodes still hold part of their charge (the high side sits about a diode above the fallen
+avdd), which outweighs the sizing and capacitive imbalance that sets the power-up state.
+Open: the fix must clear the latch while avdd is low (for example a pull-down on the
+side that must start low, switched by a supply detector), and the level_shifter block
+bench needs the same dropout case.

@@ -55,9 +55,9 @@ yet is in `signoff/pending`.
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | noise |
 | wake_time | at most 10 us | 6.35 us (ss_cold); 5.56 and 5.64 us at tt | wake |
 | bias_startup | at most 10 us | 1.57 us from en (ss_cold); 0 us after a slow avdd ramp | startup |
-| supply_enabled | at most 220 uA | 106.9 uA, tt | supply |
-| supply_powerdown | at most 0.5 uA | 0.147 uA (tt, 85 C); 0.035 uA (ss_cold, 85 C); no figure at ff_hot, where the transient stops (see `doc/failures.rst`) | supply |
-| ramp_changes | 0 switches | no figure yet: the gate-level transient stops at a clock edge between 25 and 42 us (see `doc/failures.rst`) | ramp |
+| supply_enabled | at most 220 uA | 106.9 uA, tt (143.1 uA at ff_hot, 85 C, not a limit there) | supply |
+| supply_powerdown | at most 0.5 uA | **missed**: 0.864 uA (ff_hot, 85 C), of which 0.832 uA is sequencer leakage; 0.147 uA (tt, 85 C), 0.035 uA (ss_cold, 85 C) | supply |
+| ramp_changes | 0 switches | **missed**: 7 switches (tt) in each 3 us avdd up-ramp that follows 1 us at zero; 0 in the other eight ramp windows | ramp |
 
 ## Use
 
