@@ -13,8 +13,11 @@ xmna sa sb vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 xmnb sb sa vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * POWER-UP IMBALANCE
-xca avdd sa cap_cmim w=3u l=3u   $ about 14 fF
-xcb sb vss cap_cmim w=3u l=3u
+* About 96 fF each. After a 1 us avdd dropout the high latch node still holds about 0.3 V;
+* with 14 fF the latch came back in its old state, with 96 fF it powers up low for 3 us to
+* 1 ms ramps at every corner (dropout case of the block bench).
+xca avdd sa cap_cmim w=8u l=8u
+xcb sb vss cap_cmim w=8u l=8u
 
 * OUTPUT INVERTERS
 xmpo out sa avdd avdd sg13_hv_pmos w=6u l=0.45u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u

@@ -46,9 +46,8 @@ Findings of the plan's review
        shifted down to dvdd; set and reset trim shifters that hold with both inputs
        low; trims gated by the raw ready_n.
      - blk_level_down and blk_level_shifter benches; ramp bench (ramp_changes): 0
-       changes in eight of its eleven windows at tt, but 7 in each fast avdd
-       up-ramp that follows a 1 us dropout, where the trim shifters return to
-       their old state (open, pending).
+       changes in all eleven windows at tt and ff_hot. At ss_cold its transient
+       stops before the end (pending).
    * - 5
      - Wake-up slews at the wrong rate from a clamp to vss.
      - serious
@@ -91,9 +90,8 @@ Cases of the second reading
        ready later than 7 cycles means a supply was still ramping, and the trims then
        wait 2048 cycles (about 2 ms) before release, longer than the slowest ramp,
        which is stated as 1 ms. A normal start keeps the two-cycle release.
-     - ramp bench, windows b (avdd up in 15 us with en high, 0 changes at tt) and
-       d (3 us after a 1 us dropout: 7 changes, from the level shifters, not the
-       release; pending). The 1 ms ramp itself is not simulated: the gate-level
+     - ramp bench, windows b (avdd up in 15 us with en high) and d (3 us after a
+       1 us dropout), 0 changes at tt and ff_hot. The 1 ms ramp itself is not simulated: the gate-level
        circuit runs at about 14 CPU seconds a microsecond.
    * - 2
      - ready_n could read ready while avdd is absent, because the level_down node
@@ -101,21 +99,23 @@ Cases of the second reading
      - An always-on weak HV NMOS pull-down on the node, which the bias-gated pull-up
        overcomes once the bias runs.
      - blk_level_down bench (node started charged to dvdd with avdd absent); the
-       ramp bench starts the node charged before window b (0 changes at tt).
+       ramp bench starts the node charged before window b (0 changes at tt and
+       ff_hot).
    * - 3
      - The trim shifter had nothing to hold its low output low with both inputs low.
      - Weak cross-coupled HV NMOS make the shifter a static latch that the input
        pull-downs overpower; separate set and reset ports, matched by the sequencer.
-     - blk_level_shifter bench; ramp bench windows f and g (avdd with dvdd
-       absent): f counts 0, g counts 7 after a 1 us dropout, which the held latch
-       does not yet survive (open, pending).
+     - blk_level_shifter bench, with a 1 us avdd dropout after a set; ramp bench
+       windows f and g (avdd with dvdd absent), 0 changes at tt and ff_hot. The
+       dropout first brought the latch back in its old state; the imbalance
+       capacitors grew from 14 fF to 96 fF.
    * - 4
      - A power-up with en tied high never reset the sequencer.
      - Every flop but the enable age is reset asynchronously while en is low or
        ready_n reads not ready, and set and reset are both low in reset, so the
        latches hold. The age counter only shortens or lengthens the wait.
      - ramp bench: dvdd up with en tied to dvdd at its start and in window h (0
-       changes at tt). A test from
+       changes at tt and ff_hot). A test from
        random flop states needs the logic bench, which is not built; it is on the
        pending list.
    * - 5

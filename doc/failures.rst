@@ -114,6 +114,8 @@ Fix: the two gate-level decks tighten reltol to 1e-5, and both then ran to their
 (ramp at tt in 1870 s for the 133 us sequence, supply at ff_hot in 437 s). The cost is
 about three times the CPU, so the ramp sequence was shortened to 94 us with 3 us fast
 ramps. Which device's equations make Newton fail at 1e-4 is not found.
+Still open: at ss_cold the ramp bench stopped the same way at reltol 1e-5, at 27 us and
+at 39 us in two runs, so ramp_changes has no figure there.
 
 Power-down current over its limit at ff_hot
 -------------------------------------------
@@ -129,17 +131,19 @@ keeps only the output gates (an AND with en on each set, reset and clamp line, a
 en inverter for bias_en_n) on dvdd, so that the trims hold and the bias and clamp stay
 off; the enable-age count must then start from reset when the header closes.
 
-Trim latches come back in their old state after a short avdd dropout
+Trim latches came back in their old state after a short avdd dropout
 --------------------------------------------------------------------
 
-Seen: the ramp bench at tt counts 7 switches that turn on in each of windows d, g and m,
-the 3 us avdd up-ramps that follow 1 us with avdd at zero (with en high, with dvdd
-absent, and with en low); the other eight windows count none (ramp bench, schematic,
+Seen: the ramp bench at tt counted 7 switches that turn on in each of windows d, g and
+m, the 3 us avdd up-ramps that follow 1 us with avdd at zero (with en high, with dvdd
+absent, and with en low); the other eight windows counted none (ramp bench, schematic,
 reltol 1e-5). The 7 are the switches that code +21 had on before avdd fell, so the
-shifters return to the state they held instead of powering up with out low. Likely
-cause, not yet shown by a run of the level shifter alone: after 1 us at zero the latch
-nodes still hold part of their charge (the high side sits about a diode above the fallen
-avdd), which outweighs the sizing and capacitive imbalance that sets the power-up state.
-Open: the fix must clear the latch while avdd is low (for example a pull-down on the
-side that must start low, switched by a supply detector), and the level_shifter block
-bench needs the same dropout case.
+shifters returned to the state they held instead of powering up with out low. Cause,
+shown on one level shifter at tt: after a dropout of 1 us the high latch node still
+held 0.28 V (0.24 V after 10 us, 0.19 V after 100 us), and up to about 0.2 V this
+outweighed the 14 fF capacitive imbalance, so the latch powered up high after 1 and
+10 us and low after 100 us. Fix: the imbalance capacitors grew to about 96 fF each;
+the shifter then powers up low after a 1 us dropout for up-ramps of 3 us, 30 us and
+1 ms at tt, and for 3 us and 1 ms at ss_cold and ff_hot, and the level-shifter block
+bench gained the dropout case (out 0 V after it at every corner, peak 0.10 to 0.29 V
+during the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns).

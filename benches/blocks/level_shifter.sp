@@ -10,6 +10,8 @@ vavdd1 avdd1 0 pwl 0 0 1u 0 {1u+tfast} {vdd}
 vavdd2 avdd2 0 pwl 0 0 1u 0 {1u+tfast} {vdd}
 vavdd3 avdd3 0 pwl 0 0 1u 0 {1u+tslow} {vdd}
 vavdd4 avdd4 0 pwl 0 0 1u 0 {1u+tslow} {vdd}
+* Instance 7 is set, then loses avdd for 1 us between 3 us ramps.
+vavdd7 avdd7 0 pwl 0 0 1u 0 {1u+tfast} {vdd} 60u {vdd} 63u 0 64u 0 67u {vdd}
 
 * SET AND RESET DRIVE
 vset sets 0 pwl 0 0 30u 0 30.002u {dvdd} 32u {dvdd} 32.002u 0
@@ -24,6 +26,7 @@ xls1 dvdd avdd1 0 set1 reset1 out1 outn1 level_shifter
 xls2 0 avdd2 0 low2 low2 out2 outn2 level_shifter
 xls3 dvdd avdd3 0 low3 low3 out3 outn3 level_shifter
 xls4 0 avdd4 0 low4 low4 out4 outn4 level_shifter
+xls7 dvdd avdd7 0 set1 low3 out7 outn7 level_shifter
 
 * UNUSED INPUT DRIVERS
 xbl2 low2 gnd2 0 0 sg13g2_buf_1
@@ -48,6 +51,8 @@ xlo1 0 out1 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u 
 xlo2 0 out2 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 xlo3 0 out3 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
 xlo4 0 out4 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+xlo7 0 out7 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u
+xln7 0 outn7 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xln1 0 outn1 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xln2 0 outn2 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xln3 0 outn3 0 0 sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -70,7 +75,7 @@ echo "reset_trip_v = $&trip_reset"
 destroy all
 
 * TRANSIENT
-save dvdd avdd1 set1 reset1 out1 out2 out3 out4 outn1 vavdd1#branch
+save dvdd avdd1 set1 reset1 out1 out2 out3 out4 outn1 vavdd1#branch out7
 tran 2n 1.06m 0 1u
 meas tran vfull find v(avdd1) at=20u
 let vmid = vfull/2
@@ -92,6 +97,15 @@ meas tran pk_slow max v(out3) from=0 to=1.05m
 meas tran pk_slow_nodvdd max v(out4) from=0 to=1.05m
 let peak = max(max(pk_fast, pk_fast_nodvdd), max(pk_slow, pk_slow_nodvdd))
 echo "powerup_peak_v = $&peak"
+
+* AFTER A DROPOUT
+* Set before the dropout, out must power up low again once avdd returns.
+meas tran drop_held find v(out7) at=55u
+meas tran drop_after find v(out7) at=80u
+meas tran drop_peak max v(out7) from=63.5u to=80u
+echo "dropout_held_v = $&drop_held"
+echo "dropout_out_v = $&drop_after"
+echo "dropout_peak_v = $&drop_peak"
 
 * DELAYS
 meas tran tset trig v(set1) val=$&vin rise=1 td=25u targ v(out1) val=$&vmid rise=1 td=25u

@@ -49,7 +49,7 @@ yet is in `signoff/pending`.
 | trim_step | 0.32 to 0.48 mV | 0.425 to 0.458 mV (ff_hot, 3.6 V) at 27 C, 3.0 and 3.6 V | trim |
 | trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, all corners | trim |
 | trim_range | at least 9 mV | 10.66 mV (ss_cold, -40 C) | trim |
-| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C, output at mid-supply plus or minus 0.5 V) | gain |
+| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | gain |
 | phase_margin | at least 55 degrees | 78.4 degrees (ff_hot, -40 C) | stability |
 | output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | swing |
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | noise |
@@ -57,7 +57,7 @@ yet is in `signoff/pending`.
 | bias_startup | at most 10 us | 1.57 us from en (ss_cold); 0 us after a slow avdd ramp | startup |
 | supply_enabled | at most 220 uA | 106.9 uA, tt (143.1 uA at ff_hot, 85 C, not a limit there) | supply |
 | supply_powerdown | at most 0.5 uA | **missed**: 0.864 uA (ff_hot, 85 C), of which 0.832 uA is sequencer leakage; 0.147 uA (tt, 85 C), 0.035 uA (ss_cold, 85 C) | supply |
-| ramp_changes | 0 switches | **missed**: 7 switches (tt) in each 3 us avdd up-ramp that follows 1 us at zero; 0 in the other eight ramp windows | ramp |
+| ramp_changes | 0 switches | 0 in all eleven ramp windows at tt and ff_hot; no figure at ss_cold, where the transient stops (see `doc/failures.rst`) | ramp |
 
 ## Use
 
