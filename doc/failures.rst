@@ -115,7 +115,8 @@ Fix: the two gate-level decks tighten reltol to 1e-5, and both then ran to their
 about three times the CPU, so the ramp sequence was shortened to 94 us with 3 us fast
 ramps. Which device's equations make Newton fail at 1e-4 is not found.
 Still open: at ss_cold the ramp bench stopped the same way at reltol 1e-5, at 27 us and
-at 39 us in two runs, so ramp_changes has no figure there.
+at 39 us in two runs, with 10 pF on the clock and en lines at 39 us, and at reltol 5e-6
+at 4 us, so ramp_changes has no figure there.
 
 Power-down current over its limit at ff_hot
 -------------------------------------------

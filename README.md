@@ -38,8 +38,10 @@ Figures on the schematic, with estimated wire loads, from
 `signoff sim signoff/anntrim.toml BENCH` with the bench named in the table, at every
 corner that the row names (tt: 3.3 V, 27 C, dvdd 1.2 V; ss_cold: ss, 3.0 V, -40 C,
 dvdd 1.08 V; ff_hot: ff, 3.6 V, 85 C, dvdd 1.32 V; some rows add temperatures or
-supplies). The worst figure is given with where it fell. What is not met or not built
-yet is in `signoff/pending`.
+supplies). The worst figure is given with where it fell. The whole `signoff run` of
+`.ci/run` on a clean clone (29 minutes on 8 cores) gave the same worst figures, with
+the level shifters of the last change. What is not met or not built yet is in
+`signoff/pending`.
 
 | Row | Limit | Worst figure (where) | Bench |
 |---|---|---|---|
