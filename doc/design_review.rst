@@ -53,7 +53,7 @@ Findings of the plan's review
      - serious
      - Clamp holds out at avdd/2 through a switched rppd divider with the output
        stage in replica.
-     - wake bench, two wakes with the input at 1.3 V and 1.7 V (5.64 and 5.56 us at
+     - wake bench, two wakes with the input at 1.3 V and 1.7 V (5.66 and 5.53 us at
        tt).
    * - 6
      - Gain lost at the top of the output range at ff_hot.

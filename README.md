@@ -55,7 +55,7 @@ the level shifters of the last change. What is not met or not built yet is in
 | phase_margin | at least 55 degrees | 78.4 degrees (ff_hot, -40 C) | stability |
 | output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | swing |
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | noise |
-| wake_time | at most 10 us | 6.35 us (ss_cold); 5.56 and 5.64 us at tt | wake |
+| wake_time | at most 10 us | 6.35 us (ss_cold); 5.53 and 5.66 us at tt | wake |
 | bias_startup | at most 10 us | 1.57 us from en (ss_cold); 0 us after a slow avdd ramp | startup |
 | supply_enabled | at most 220 uA | 106.9 uA, tt (143.1 uA at ff_hot, 85 C, not a limit there) | supply |
 | supply_powerdown | at most 0.5 uA | **missed**: 0.864 uA (ff_hot, 85 C), of which 0.832 uA is sequencer leakage; 0.147 uA (tt, 85 C), 0.035 uA (ss_cold, 85 C) | supply |
