@@ -54,6 +54,15 @@ def net_names(module):
     return names, buffers
 
 
+def write_wire_loads(fanout, out):
+    """One capacitor a signal net, for the route of an unplaced block of about 120 cells:
+    1 fF a net and 0.5 fF for each cell pin on it (fanout counts the pins)."""
+    out.write("* ESTIMATED WIRE LOADS\n")
+    for net in sorted(fanout):
+        if net not in ("dvdd", "vss"):
+            out.write(f"cw_{net} {net} vss {1 + 0.5 * fanout[net]:g}f\n")
+
+
 def write_subckt(module, orders, out):
     names, buffers = net_names(module)
     ports = []
@@ -94,19 +103,12 @@ def write_subckt(module, orders, out):
         out.write(f"x{index} " + " ".join(pins) + f" {kind}\n")
         for pin in pins[:-2]:
             fanout[pin] = fanout.get(pin, 0) + 1
-    def write_wire_loads(out):
-        # Estimated route of an unplaced block of about 120 cells: 1 fF a net and 0.5 fF a pin.
-        out.write("* ESTIMATED WIRE LOADS\n")
-        for net in sorted(fanout):
-            if net not in ("dvdd", "vss"):
-                out.write(f"cw_{net} {net} vss {1 + 0.5 * fanout[net]:g}f\n")
-
     for index, (source, port) in enumerate(buffers):
         if "sg13g2_buf_1" not in orders:
             raise ValueError("the kit has no sg13g2_buf_1 for a port buffer")
         pins = {"A": source, "X": port, "VDD": "dvdd", "VSS": "vss"}
         out.write(f"xport{index} " + " ".join(pins[p] for p in orders["sg13g2_buf_1"]) + " sg13g2_buf_1\n")
-    write_wire_loads(out)
+    write_wire_loads(fanout, out)
     out.write(".ends sequencer\n")
 
 
