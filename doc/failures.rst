@@ -78,13 +78,15 @@ The gate-level benches stalled on the clock node
 
 Seen: the supply and ramp benches stopped with "timestep too small" and trouble
 with node ``clk`` or ``en``, at a clock edge after the bias came up or while dvdd was
-still low. A looser tolerance only moved the stall later. Cause: the clock and en
-reached the kit cells through 1 kohm, which leaves those nodes soft against the
-cells' internal switching. Trapezoidal integration then got the supply bench through
+still low. A looser tolerance only moved the stall later. Cause as first read: the
+clock and en reached the kit cells through 1 kohm, which leaves those nodes soft
+against the cells' internal switching; the next note shows that this was not the
+whole cause. Trapezoidal integration then got the supply bench through
 27 C but stalled at the falling en at 85 C (16.05 us), and the ramp bench at 56 us,
 again on ``clk``. Fix: both pins come from 50 ohm bench drivers, as from a bench
 generator, and the decks keep the project's Gear integration; with that the supply
-bench ran to its end at 27 C and 85 C.
+bench ran to its end at 27 C and 85 C (``signoff sim ... supply --corner tt``,
+schematic).
 
 The gate-level transients still stopped at some corners
 -------------------------------------------------------
@@ -98,7 +100,9 @@ r3_cmc resistors report voltages beyond their vmax at the stop, so Newton fails 
 whole circuit rather than at one node. The sequencer alone, as the same kit cells with
 the same drivers, ran 40 us at ff_hot without a stop (6.7 CPU s a microsecond).
 
-Tried on the ramp deck at tt, each stopping at a clock edge: trapezoidal integration
+The tries below are hand-edited copies of the deck that ``signoff sim`` wrote for the
+bench (schematic), each run once in ngspice and not kept; the sequencer-alone run above
+is such a deck too. Tried on the ramp deck at tt, each stopping at a clock edge: trapezoidal integration
 (56 us), trapezoids with xmu 0.4 (3 us), 10 pF on the clock line (41 us), Gear of order
 one (26 us), an ideal clock source (40 us), itl4 100 (31 us), abstol 1e-11 (36 us),
 abstol with vntol 5e-6 and rshunt 1e12 (6 us), vntol 1e-5 with abstol 1e-11 (34 us),
@@ -111,18 +115,21 @@ level shifters' inputs grounded (6.5 us), the level shifters' MIM capacitors as 
 capacitors (9.5 us); without the twelve trim level shifters it ran through.
 
 Fix: the two gate-level decks tighten reltol to 1e-5, and both then ran to their end
-(ramp at tt in 1870 s for the 133 us sequence, supply at ff_hot in 437 s). The cost is
+in such copies (ramp at tt in 1870 s for the 133 us sequence, supply at ff_hot in
+437 s), and then as the committed benches under ``signoff sim`` at tt and ff_hot. The cost is
 about three times the CPU, so the ramp sequence was shortened to 94 us with 3 us fast
 ramps. Which device's equations make Newton fail at 1e-4 is not found.
-Still open: at ss_cold the ramp bench stopped the same way at reltol 1e-5, at 27 us and
-at 39 us in two runs, with 10 pF on the clock and en lines at 39 us, and at reltol 5e-6
-at 4 us, so ramp_changes has no figure there.
+Still open: at ss_cold the ramp bench stopped the same way at reltol 1e-5, at 27 us in
+the ``signoff run`` of ``.ci/run`` and at 39 us under ``signoff sim`` and in the next
+``.ci/run``, and in hand-edited copies with 10 pF on the clock and en lines (39 us) and
+at reltol 5e-6 (4 us), so ramp_changes has no figure there.
 
 Power-down current over its limit at ff_hot
 -------------------------------------------
 
 Seen: the supply bench at ff_hot and 85 C reads 0.864 uA in power-down against the
-0.5 uA limit: 0.031 uA from avdd and 0.832 uA from dvdd at 1.32 V (supply bench,
+0.5 uA limit: 0.031 uA from avdd and 0.832 uA from dvdd at 1.32 V
+(``signoff sim signoff/anntrim.toml supply`` and the ``signoff run`` of ``.ci/run``,
 schematic). At tt and 85 C dvdd gives 0.124 uA, at ss_cold and 85 C 0.013 uA. Cause:
 the gate-level sequencer, 117 kit cells with 19 flops, leaks about 7 nA a cell at the
 fast corner; the clock gate stops its switching but not its leakage, and the plan's
@@ -137,14 +144,17 @@ Trim latches came back in their old state after a short avdd dropout
 
 Seen: the ramp bench at tt counted 7 switches that turn on in each of windows d, g and
 m, the 3 us avdd up-ramps that follow 1 us with avdd at zero (with en high, with dvdd
-absent, and with en low); the other eight windows counted none (ramp bench, schematic,
-reltol 1e-5). The 7 are the switches that code +21 had on before avdd fell, so the
+absent, and with en low); the other eight windows counted none (a hand-edited copy of
+the ramp deck at reltol 1e-5, and ``signoff sim ... ramp --corner tt`` on the committed
+bench, schematic). The 7 are the switches that code +21 had on before avdd fell, so the
 shifters returned to the state they held instead of powering up with out low. Cause,
-shown on one level shifter at tt: after a dropout of 1 us the high latch node still
+shown on one level shifter at tt in a one-off ngspice deck (schematic, not kept): after a dropout of 1 us the high latch node still
 held 0.28 V (0.24 V after 10 us, 0.19 V after 100 us), and up to about 0.2 V this
 outweighed the 14 fF capacitive imbalance, so the latch powered up high after 1 and
 10 us and low after 100 us. Fix: the imbalance capacitors grew to about 96 fF each;
-the shifter then powers up low after a 1 us dropout for up-ramps of 3 us, 30 us and
-1 ms at tt, and for 3 us and 1 ms at ss_cold and ff_hot, and the level-shifter block
-bench gained the dropout case (out 0 V after it at every corner, peak 0.10 to 0.29 V
-during the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns).
+in the same one-off deck the shifter then powers up low after a 1 us dropout for
+up-ramps of 3 us, 30 us and 1 ms at tt, and for 3 us and 1 ms at ss_cold and ff_hot.
+The level-shifter block bench gained the dropout case (``signoff sim ...
+blk_level_shifter`` at its three corners: out 0 V after it, peak 0.10 to 0.29 V during
+the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns), and the ramp bench then counted
+no change at tt and ff_hot (``signoff sim ... ramp`` and ``.ci/run``).

@@ -56,8 +56,8 @@ Sizing
      - 0.5u/2u, 1u/2u
      - weak, stronger on sb for the power-up state
    * - Power-up capacitors
-     - cap_cmim 3u x 3u, sa to avdd and sb to vss
-     - about 14 fF each
+     - cap_cmim 8u x 8u, sa to avdd and sb to vss
+     - about 96 fF each, so that the latch also powers up low after a 1 us avdd dropout
    * - Output inverters
      - PMOS 6u/0.45u, NMOS 3u/0.45u
      - drive up to 128 um of switch gate
@@ -71,9 +71,11 @@ During a slow ramp the capacitors do nothing, and the sizing decides, because th
 is twice as wide as the one on ``sb`` and the NMOS on ``sb`` twice as wide as the one on ``sa``.
 dvdd plays no part, so the state is the same with dvdd absent.
 
-Below about 0.4 V of avdd the latch has not resolved and ``out`` follows avdd through the output
-PMOS leakage. At ff_hot on the 1 ms ramp ``out`` reaches 0.35 V before it is pulled back to vss.
-The amplifier is unpowered at that point, so no segment is shorted in operation.
+Below about 0.4 V of avdd the latch has not resolved and ``out`` can follow avdd through the
+output PMOS leakage. With the 14 fF capacitors ``out`` reached 0.35 V at ff_hot on the 1 ms ramp
+before it was pulled back to vss; with 96 fF the peak is 0.02 V. After a 1 us dropout the high
+latch node still holds about 0.3 V, and ``out`` rises to at most 0.29 V (ss_cold) before the
+latch settles low.
 
 Results
 -------
@@ -81,9 +83,10 @@ Results
 The block bench (``benches/blocks/level_shifter.sp``) drives set and reset through sg13g2_buf_1
 cells on dvdd, with 2 ns edges and 1 kohm source resistors, and loads ``out`` with a 128u/0.45u
 sg13_hv_nmos gate (the LSB trim switch) and ``out_n`` with a 10 um gate. Four instances ramp avdd
-from 0 to vdd in 10 us and in 1 ms, each with dvdd present and with dvdd at 0. Two more instances
-are swept in DC to find the input level that flips the latch. It was run with
-``signoff sim signoff/anntrim.toml blk_level_shifter --corner tt,ss_cold,ff_hot``.
+from 0 to vdd in 10 us and in 1 ms, each with dvdd present and with dvdd at 0. A fifth is set,
+then loses avdd for 1 us between 3 us ramps. Two more instances are swept in DC to find the input
+level that flips the latch. The table is from ``signoff sim signoff/anntrim.toml
+blk_level_shifter`` at its three corners, on the schematic with the 96 fF capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -93,27 +96,39 @@ are swept in DC to find the input level that flips the latch. It was run with
      - ss_cold
      - ff_hot
    * - delay_set_ns
-     - 0.66
-     - 0.95
-     - 0.54
+     - 1.04
+     - 1.69
+     - 0.77
    * - delay_reset_ns
-     - 6.7
-     - 6.9
-     - 6.4
+     - 13.0
+     - 14.3
+     - 12.1
    * - powerup_out_v (worst of four)
      - 0.000
      - 0.000
      - 0.000
    * - powerup_peak_v (during the ramps)
+     - 0.012
      - 0.017
-     - 0.021
-     - 0.35
+     - 0.020
+   * - dropout_held_v (set, before the dropout)
+     - 3.3
+     - 3.0
+     - 3.6
+   * - dropout_out_v (after it)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - dropout_peak_v (during the up-ramp)
+     - 0.19
+     - 0.29
+     - 0.10
    * - static_na (out high, out low)
      - 0.003, 0.003
      - below 0.001
      - 0.55, 0.54
    * - set_trip_v
-     - 0.63
+     - 0.67
      - 0.77
      - 0.57
    * - reset_trip_v
@@ -124,6 +139,7 @@ are swept in DC to find the input level that flips the latch. It was run with
 The reset delay is longer than the set delay because ``sa`` is then pulled up by the weak latch
 PMOS before ``out`` can fall. Both are far below the 1 us clock period of the sequencer.
 
+The two runs below were made with the 14 fF capacitors and have not been repeated with 96 fF.
 We also ran the bench at ss_cold and ff_hot with ``--at temp=-40,85 --at vdd=3.0,3.6``. Every
 case powered up with ``out`` at vss. The worst static current was 0.55 nA (ff_hot, 85 C, 3.6 V),
 the highest set trip level 0.79 V (ss_cold, -40 C, 3.6 V) and the longest reset delay 9.6 ns
@@ -138,3 +154,8 @@ Design failures
   showed that the latch flipped only above 0.94 V, 0.14 V below the lowest dvdd, because the
   short PMOS was too strong for a thick-oxide NMOS with about 1 V on its gate. The PMOS were made
   4 um long and the pull-downs 16 um wide, and the trip level fell to 0.79 V there.
+- Latch back in its old state after a short dropout. The ramp bench of the whole circuit counted
+  7 trim switches turning on as avdd came back 1 us after falling to zero. The high latch node
+  still held about 0.3 V, which outweighed 14 fF of capacitive imbalance. The capacitors grew to
+  96 fF, the block bench gained the dropout case, and the ramp bench then counted no change at
+  tt and ff_hot (``doc/failures.rst``).
