@@ -1,7 +1,7 @@
 * LADDER UNITS
 * Segments are strings of one rppd unit so that the binary ratio holds at every corner.
 .subckt input_stage_unit a b vss
-xr a b vss rppd w=1.5u l=1.583u   $ Ru = 320 ohm, Ru/R0 = 0.53 %
+xr a b vss rppd w=1.5u l=1.48u   $ Ru = 302 ohm, Ru/R0 = 0.50 %
 .ends input_stage_unit
 
 .subckt input_stage_seg2 a b vss
@@ -31,14 +31,14 @@ x2 m b vss input_stage_seg16
 
 * FIXED PART OF THE LOAD
 .subckt input_stage_base a b vss
-x1 a m1 vss rppd w=1.5u l=36.0u   $ Rb = 50.1 kohm in eight pieces
-x2 m1 m2 vss rppd w=1.5u l=36.0u
-x3 m2 m3 vss rppd w=1.5u l=36.0u
-x4 m3 m4 vss rppd w=1.5u l=36.0u
-x5 m4 m5 vss rppd w=1.5u l=36.0u
-x6 m5 m6 vss rppd w=1.5u l=36.0u
-x7 m6 m7 vss rppd w=1.5u l=36.0u
-x8 m7 b vss rppd w=1.5u l=36.0u
+x1 a m1 vss rppd w=1.5u l=36.4u   $ Rb = 50.6 kohm in eight pieces
+x2 m1 m2 vss rppd w=1.5u l=36.4u
+x3 m2 m3 vss rppd w=1.5u l=36.4u
+x4 m3 m4 vss rppd w=1.5u l=36.4u
+x5 m4 m5 vss rppd w=1.5u l=36.4u
+x6 m5 m6 vss rppd w=1.5u l=36.4u
+x7 m6 m7 vss rppd w=1.5u l=36.4u
+x8 m7 b vss rppd w=1.5u l=36.4u
 .ends input_stage_base
 
 * ONE LOAD WITH ITS LADDER

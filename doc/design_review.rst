@@ -21,10 +21,10 @@ Findings of the plan's review
    * - 1
      - Trim step above 0.48 mV: the pair's I/gm is about 43 mV, not n kT/q.
      - serious
-     - Wells at the common source; Ru/R0 = 0.53 % from the simulated I/gm, so the
-       step is 0.43 mV at 27 C with the switches in place.
-     - trim bench: trim_step, trim_monotonic and trim_range at tt met (steps 0.428
-       to 0.453 mV at 3.0 to 3.6 V; range 10.8 mV at -40 C). Other corners run in CI.
+     - Wells at the common source; Ru/R0 = 0.50 % from the simulated I/gm, so the
+       step is about 0.41 mV at 27 C with the switches in place.
+     - trim bench at its three corners: steps 0.400 to 0.431 mV at 27 C, 3.0 and
+       3.6 V; range 10.04 mV at ss_cold, -40 C; no reversal.
    * - 2
      - Stage-2 share of offset, drift and noise undercounted.
      - serious

@@ -54,22 +54,25 @@ Sizing
      - diode 10u/2u, tail 80u/2u (ng=8)
      - 1:8, at least 0.59 V across the tail at 1.7 V input
    * - Ladder unit Ru
-     - rppd 1.5u x 1.583u, 320 ohm
+     - rppd 1.5u x 1.48u, 302 ohm
      - every segment is a string of this unit
    * - Rb
-     - 8 x rppd 1.5u x 36.0u, 50.1 kohm
+     - 8 x rppd 1.5u x 36.4u, 50.6 kohm
      - R0 = Rb + 31 Ru = 60.0 kohm
    * - Switches
      - 128u, 64u, 32u, 16u, 8u, 4u, all l=0.45u
      - LSB to MSB, widths inverse to the segment
 
-Ru/R0 is 0.53 %. It was set from the simulated stage so that the centre step is 0.43 mV at 27 C
-with the switches in place. This is a little above the simple estimate from the device I/gm,
-because the shorted switches keep 3 to 4 % of their segments.
+Ru/R0 is 0.50 %. It was set on the whole circuit so that the largest step at 27 C and the
+range at -40 C keep about the same margin to their limits at every corner. The trim bench
+(``signoff sim signoff/anntrim.toml trim``, schematic) gives steps of 0.404 to 0.426 mV at tt,
+0.400 to 0.422 mV at ss_cold and 0.408 to 0.431 mV at ff_hot (27 C, 3.0 and 3.6 V), 10 % under
+the 0.48 mV limit, and a range of 10.19 mV at tt, 10.04 mV at ss_cold and 10.40 mV at ff_hot
+(-40 C), 12 % over the 9 mV limit, with no reversal.
 
 Because every switch width runs inversely with its segment, a shorted segment keeps the same
 fraction of its value whichever it is. The residual then only scales the step and does not bend
-the code. The worst residual is 4.2 % at ss, 85 C, 3.0 V.
+the code. The worst residual is 4.4 % at ss_cold and 85 C (block bench).
 
 The load is about 600 um2 of rppd a side. The drain capacitance (pair, ladder, 20u/2u PMOS gate
 standing in for stage 2, wire estimate) is 0.41 to 0.44 pF, taken from the first-stage pole.
@@ -80,9 +83,9 @@ Results
 The block bench (``benches/blocks/input_stage.sp``) finds the balancing differential input at
 every code from a DC sweep at 1.5 V common mode. It was run with
 ``signoff sim signoff/anntrim.toml blk_input_stage --corner tt,ss_cold,ff_hot --at temp=-40,27,85``
-and once more at 27 C with ``--at vdd=3.0,3.6``. The bench reports the offset as the negative of
+and once more with ``--at vdd=3.0,3.6``. The bench reports the offset as the negative of
 the balancing input, so it rises with the code. At tt, 27 C, code +31 needs v(inp) - v(inn) =
--13.8 mV to balance the outputs and code -31 needs +13.8 mV.
+-13.0 mV to balance the outputs and code -31 needs +13.0 mV.
 
 .. list-table::
    :header-rows: 1
@@ -100,86 +103,87 @@ the balancing input, so it rises with the code. At tt, 27 C, code +31 needs v(in
      - -40
      - 33.9
      - 18.0
-     - 0.349
-     - 0.349 to 0.362
-     - 11.05
+     - 0.330
+     - 0.330 to 0.341
+     - 10.41
      - 0
-     - 6.2
+     - 6.3
    * - tt
      - 27
-     - 43.1
+     - 43.0
      - 14.3
-     - 0.433
-     - 0.433 to 0.452
-     - 13.79
+     - 0.408
+     - 0.408 to 0.425
+     - 12.99
      - 0
      - 6.3
    * - tt
      - 85
      - 51.6
      - 12.1
-     - 0.507
-     - 0.507 to 0.534
-     - 16.28
+     - 0.477
+     - 0.477 to 0.501
+     - 15.32
      - 0
      - 6.2
    * - ss_cold
      - -40
      - 34.3
      - 19.2
-     - 0.348
-     - 0.348 to 0.362
-     - 11.04
+     - 0.328
+     - 0.328 to 0.340
+     - 10.40
      - 0
      - 5.9
    * - ss_cold
      - 27
      - 43.5
      - 15.3
-     - 0.430
-     - 0.430 to 0.452
-     - 13.77
+     - 0.405
+     - 0.405 to 0.424
+     - 12.96
      - 0
      - 5.9
    * - ss_cold
      - 85
      - 52.2
      - 13.0
-     - 0.502
-     - 0.502 to 0.533
-     - 16.25
+     - 0.472
+     - 0.472 to 0.500
+     - 15.28
      - 0
      - 5.8
    * - ff_hot
      - -40
      - 33.5
      - 16.7
-     - 0.351
-     - 0.351 to 0.363
-     - 11.08
+     - 0.331
+     - 0.331 to 0.342
+     - 10.46
      - 0
      - 6.7
    * - ff_hot
      - 27
      - 42.6
      - 13.2
-     - 0.436
-     - 0.436 to 0.454
-     - 13.83
+     - 0.411
+     - 0.411 to 0.427
+     - 13.04
      - 0
      - 6.8
    * - ff_hot
      - 85
      - 51.1
-     - 11.2
-     - 0.511
-     - 0.511 to 0.536
-     - 16.33
+     - 11.1
+     - 0.482
+     - 0.482 to 0.504
+     - 15.38
      - 0
-     - 6.7
+     - 6.8
 
-At 27 C and both supply ends the centre step stays between 0.430 and 0.436 mV at every process
-corner and the largest step is 0.454 mV.
+With the supply at 3.0 V and 3.6 V (``--at vdd=3.0,3.6``, each corner at its own temperature)
+the centre step moves by less than 2 %. The block bench feeds the pair from a fixed 2.5 uA
+stand-in and loads it with one PMOS gate, so its steps read about 1 % below the trim bench's.
 
 Other figures:
 
@@ -192,8 +196,8 @@ Other figures:
 - Moving the input common mode to 1.3 V or 1.7 V at ss_cold and ff_hot changed the steps, the
   range and A1 by less than 0.1 % (ngspice on copies of the generated decks).
 
-We also ran the bench at tt with the kit's mismatch models on 12 fixed seeds (ngspice on a copy of
-the generated deck, outside signoff). The offset at code 0 was 0.39 mV rms, no seed reversed a
+With the earlier 320 ohm unit we also ran the bench at tt with the kit's mismatch models on 12
+fixed seeds (ngspice on a copy of the generated deck, outside signoff). The offset at code 0 was 0.39 mV rms, no seed reversed a
 step, and the largest step on any seed was 0.479 mV. That last figure leaves little room against
 the 0.48 mV limit, so segment mismatch must be watched once the core is drawn.
 
@@ -208,3 +212,7 @@ Design failures
   0.418 mV, below the 0.43 mV target, because the switch residual and the pair output resistance
   take about 3 % off the ideal step. The unit was lengthened to 1.583 um (320 ohm), which gave
   0.433 mV.
+- Second unit (1.5u x 1.583u, 320 ohm, Ru/R0 = 0.53 %). The trim bench gave a largest step of
+  0.458 mV at ff_hot and 3.6 V (4.6 % under the limit) while the range at ss_cold and -40 C was
+  10.66 mV (18 % over). The unit was shortened to 1.48 um (302 ohm) and the base pieces
+  lengthened to 36.4 um to keep R0, which left both margins near 10 %.

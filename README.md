@@ -48,9 +48,9 @@ the level shifters of the last change. What is not met or not built yet is in
 | function_typical | -0.3 to 0.3 mV | -0.198 mV with +6 mV injected (code -14), +0.136 mV with -6 mV (code +14), tt | chip |
 | offset_trimmed | -0.3 to 0.3 mV | -0.198 to +0.195 mV over 30 mismatch samples, tt | offset |
 | offset_untrimmed | reported | -1.07 to +0.90 mV, sigma 0.50 mV, 30 samples, tt | offset |
-| trim_step | 0.32 to 0.48 mV | 0.425 to 0.458 mV (ff_hot, 3.6 V) at 27 C, 3.0 and 3.6 V | trim |
+| trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | trim |
 | trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, all corners | trim |
-| trim_range | at least 9 mV | 10.66 mV (ss_cold, -40 C) | trim |
+| trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | trim |
 | dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | gain |
 | phase_margin | at least 55 degrees | 78.4 degrees (ff_hot, -40 C) | stability |
 | output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | swing |
