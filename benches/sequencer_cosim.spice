@@ -21,7 +21,8 @@ aout [d_be d_ben d_cl d_cln d_ls5 d_ls4 d_ls3 d_ls2 d_ls1 d_ls0 d_lr5 d_lr4 d_lr
 + d_rs5 d_rs4 d_rs3 d_rs2 d_rs1 d_rs0 d_rr5 d_rr4 d_rr3 d_rr2 d_rr1 d_rr0]
 + [q_be q_ben q_cl q_cln q_ls5 q_ls4 q_ls3 q_ls2 q_ls1 q_ls0 q_lr5 q_lr4 q_lr3 q_lr2 q_lr1 q_lr0
 + q_rs5 q_rs4 q_rs3 q_rs2 q_rs1 q_rs0 q_rr5 q_rr4 q_rr3 q_rr2 q_rr1 q_rr0] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=0.2n t_fall=0.2n)
+* Edges of 1 ns: with 0.2 ns the wake transient stopped at a clamp release.
+.model logic_out dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} t_rise=1n t_fall=1n)
 
 * OUTPUT BUFFERS
 xbe bias_en q_be dvdd vss sg13g2_buf_1

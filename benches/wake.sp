@@ -6,9 +6,11 @@ anntrim wake-up: enable to output within 0.5 mV, RTL sequencer in d_cosim
 * The RTL sequencer runs once a process, so one transient holds both wakes: enabled from
 * 2 us to 20 us, powered down to 30 us, woken 50 ns after a clock edge with the input at
 * 1.3 V, powered down again at 50 us, input moved to 1.7 V, woken again at 60 us.
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n 495n 1u)
+* Supplies ramp up from zero over the first microsecond, so the operating point at time zero
+* is the defined all-zero state and every latch powers up as on silicon.
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+vclk clk_src 0 pulse(0 {dvdd} 1u 5n 5n 495n 1u)
 rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 2.05u 0 2.06u {dvdd} 20.05u {dvdd} 20.06u 0 30.05u 0 30.06u {dvdd}
 + 50.05u {dvdd} 50.06u 0 60.05u 0 60.06u {dvdd})

@@ -158,3 +158,21 @@ The level-shifter block bench gained the dropout case (``signoff sim ...
 blk_level_shifter`` at its three corners: out 0 V after it, peak 0.10 to 0.29 V during
 the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns), and the ramp bench then counted
 no change at tt and ff_hot (``signoff sim ... ramp`` and ``.ci/run``).
+
+The wake bench started from a fallback operating point
+------------------------------------------------------
+
+Seen: the wake bench started with both supplies at their full value, and its operating
+point was found only by ngspice's transient fallback, which leaves the level-shifter
+latches in whatever state the fallback reaches. Fix, first try: the supplies ramp from
+zero over the first microsecond, so the operating point at time zero is the all-zero
+state. With that alone, hand-edited copies of the deck that ``signoff sim ... wake
+--corner tt`` wrote (schematic, run once each and not kept) stopped with "timestep too
+small" in the second wake: at 35.02 us with a 200 ns step limit and ``uic`` (trouble at
+``xchip.xana.xls_clamp.sa``), and at 35.005 us, the top of a clock edge, with a 10 ns
+step limit with or without ``uic`` and with reltol 1e-5 (trouble at the dvdd source's
+current). Cause: the d_cosim output bridges switched the kit buffers with 0.2 ns edges,
+which the solver could not follow at that edge. Fix: the bridges' edges are 1 ns, as the
+buffers' own inputs would see from a real gate, and the deck keeps the 10 ns default step
+limit. The copy then ran to its end at tt, and so did the committed bench under
+``signoff sim ... wake`` (5.66 and 5.53 us at tt, and 6.36 us at worst at ss_cold, schematic).
