@@ -2,7 +2,7 @@ PYTHON ?= python3
 STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test pytest signoff clean
+.PHONY: all rtl layout rules test pytest signoff ramp-slow clean
 
 # PRODUCTION TRIM AT TYPICAL
 all: rtl
@@ -27,14 +27,51 @@ build/sequencer.json: rtl/sequencer.sv | build
 build/sequencer.spice: build/sequencer.json anntrim/netlist.py
 	$(PYTHON) -m anntrim.netlist $< $@
 
-test: pytest signoff
+# DRAWN INPUT STAGE
+layout: build/layout/input_stage.gds
 
-pytest: rtl
+build/layout/input_stage.gds: layout/input_stage.py | build
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+# LATCH-UP AND WIDE-METAL RULES
+rules: layout
+	$(PYTHON) -m anntrim.layout_rules build/layout/input_stage.gds
+
+test: pytest rules signoff
+
+pytest: rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "signoff/pending:"; cat signoff/pending
+# The configurations run side by side, each into its own log, which is printed once all
+# have ended; any verdict but PASS or OPEN fails the target.
+signoff: rtl layout
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# RUNS OUTSIDE CI
+.PHONY: crossings mismatch thresholds
+
+crossings: rtl layout
+	$(PYTHON) -m anntrim.crossings crossings $(CROSSINGS_ARGS)
+
+mismatch: rtl layout
+	$(PYTHON) -m anntrim.crossings mismatch $(MISMATCH_ARGS)
+
+thresholds: rtl layout
+	$(PYTHON) -m anntrim.crossings thresholds $(THRESHOLDS_ARGS)
+
+# SLOW SUPPLY RAMPS WITH THE RTL SEQUENCER, OUTSIDE CI
+ramp-slow: rtl
+	signoff sim --out build/ramp_slow benches/ramp_slow.toml ramp_slow --corner tt,ss_cold
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ import sys
 PORTS = [
     "dvdd", "vss", "en", "clk", "ready_n", "trim_sign",
     "trim[4]", "trim[3]", "trim[2]", "trim[1]", "trim[0]",
-    "bias_en", "bias_en_n", "clamp", "clamp_n",
+    "clamp",
     *[f"{bus}[{bit}]" for bus in ("lset", "lrst", "rset", "rrst") for bit in range(5, -1, -1)],
 ]
 

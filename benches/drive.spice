@@ -7,20 +7,22 @@
 + clamped=0
 
 * DECODER
+* left and right are solved nodes that can land a hair under an integer, so each bit
+* rounds them before its floors.
 bleft left vss v = 31 - floor(v(code) + 0.5001)
 bright right vss v = 31 + floor(v(code) + 0.5001)
-bl0 l0 vss v = v(left) - 2*floor(v(left)/2)
-bl1 l1 vss v = floor(v(left)/2) - 2*floor(v(left)/4)
-bl2 l2 vss v = floor(v(left)/4) - 2*floor(v(left)/8)
-bl3 l3 vss v = floor(v(left)/8) - 2*floor(v(left)/16)
-bl4 l4 vss v = floor(v(left)/16) - 2*floor(v(left)/32)
-bl5 l5 vss v = floor(v(left)/32) - 2*floor(v(left)/64)
-br0 r0 vss v = v(right) - 2*floor(v(right)/2)
-br1 r1 vss v = floor(v(right)/2) - 2*floor(v(right)/4)
-br2 r2 vss v = floor(v(right)/4) - 2*floor(v(right)/8)
-br3 r3 vss v = floor(v(right)/8) - 2*floor(v(right)/16)
-br4 r4 vss v = floor(v(right)/16) - 2*floor(v(right)/32)
-br5 r5 vss v = floor(v(right)/32) - 2*floor(v(right)/64)
+bl0 l0 vss v = floor(v(left)+0.5) - 2*floor((v(left)+0.5)/2)
+bl1 l1 vss v = floor((v(left)+0.5)/2) - 2*floor((v(left)+0.5)/4)
+bl2 l2 vss v = floor((v(left)+0.5)/4) - 2*floor((v(left)+0.5)/8)
+bl3 l3 vss v = floor((v(left)+0.5)/8) - 2*floor((v(left)+0.5)/16)
+bl4 l4 vss v = floor((v(left)+0.5)/16) - 2*floor((v(left)+0.5)/32)
+bl5 l5 vss v = floor((v(left)+0.5)/32) - 2*floor((v(left)+0.5)/64)
+br0 r0 vss v = floor(v(right)+0.5) - 2*floor((v(right)+0.5)/2)
+br1 r1 vss v = floor((v(right)+0.5)/2) - 2*floor((v(right)+0.5)/4)
+br2 r2 vss v = floor((v(right)+0.5)/4) - 2*floor((v(right)+0.5)/8)
+br3 r3 vss v = floor((v(right)+0.5)/8) - 2*floor((v(right)+0.5)/16)
+br4 r4 vss v = floor((v(right)+0.5)/16) - 2*floor((v(right)+0.5)/32)
+br5 r5 vss v = floor((v(right)+0.5)/32) - 2*floor((v(right)+0.5)/64)
 
 * ENABLE AND CLAMP
 vbe nbe vss {dvdd}

@@ -26,6 +26,11 @@ xdrive dvdd 0 code bias_en bias_en_n clamp clamp_n
 + lset5 lset4 lset3 lset2 lset1 lset0 lrst5 lrst4 lrst3 lrst2 lrst1 lrst0
 + rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0 trim_drive
 
+* The loop is opened by 1 GH and closed for AC by 1 F, so the AC matrix is badly scaled, and a
+* node that sits on leakage alone then turns the loop gain above 10 kHz into noise. 1 Tohm from
+* every node to ground conditions it and moves no operating point by more than picoamperes.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save out inn
@@ -35,9 +40,19 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac unity_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0
+meas ac unity_last_hz when loop_db=0 cross=last
+
+* VALIDITY
+* A loop with more than one 0 dB crossing, or a phase outside -360 to 0 deg there, has no
+* margin to report, so the figures are left out and the row reads as not measured.
 let margin = 180 + phase_deg
 let unity_mhz = unity_hz/1e6
-echo "unity_mhz = $&unity_mhz"
-echo "phase_margin_deg = $&margin"
+let bad = (phase_deg gt 0) + (phase_deg lt -360) + (abs(unity_last_hz - unity_hz) gt 1e-6*unity_hz)
+if bad > 0
+  echo "stability: no single 0 dB crossing with a phase from -360 to 0 deg"
+else
+  echo "unity_mhz = $&unity_mhz"
+  echo "phase_margin_deg = $&margin"
+end
 .endc
 .end

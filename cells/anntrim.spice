@@ -44,13 +44,17 @@ cw_ib_out ib_out vss 10f
 .ends anntrim_analog
 
 * WHOLE CIRCUIT
-* The sequencer subcircuit comes from the gate-level netlist or from the RTL in d_cosim.
+* The sequencer subcircuit comes from the gate-level netlist or from the RTL in d_cosim. It runs
+* on vvdd, which the power gate switches off with en; the power gate's always-on cells drive
+* bias_en, the clamp and the trim lines' pull-downs from dvdd.
 .subckt anntrim avdd dvdd vss inp inn out en clk trim_sign trim4 trim3 trim2 trim1 trim0
-xseq dvdd vss en clk ready_n trim_sign trim4 trim3 trim2 trim1 trim0
-+ bias_en bias_en_n clamp clamp_n
+xpg dvdd vss en ready_n clamp_seq vvdd en_seq en_n clamp clamp_n
++ lset5 lset4 lset3 lset2 lset1 lset0 lrst5 lrst4 lrst3 lrst2 lrst1 lrst0
++ rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0 power_gate
+xseq vvdd vss en_seq clk ready_n trim_sign trim4 trim3 trim2 trim1 trim0 clamp_seq
 + lset5 lset4 lset3 lset2 lset1 lset0 lrst5 lrst4 lrst3 lrst2 lrst1 lrst0
 + rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0 sequencer
-xana avdd dvdd vss inp inn out ready_n bias_en bias_en_n clamp clamp_n
+xana avdd dvdd vss inp inn out ready_n en en_n clamp clamp_n
 + lset5 lset4 lset3 lset2 lset1 lset0 lrst5 lrst4 lrst3 lrst2 lrst1 lrst0
 + rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0 anntrim_analog
 .ends anntrim

@@ -58,13 +58,6 @@ xs3 n4 g3 n3 vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.36u pd=
 xs2 n3 g2 n2 vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 xs1 n2 g1 n1 vss sg13_hv_nmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u
 xs0 n1 g0 vss vss sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u   $ LSB, full gate drive at vss
-* WIRE LOADS
-cw6 n6 vss 4f   $ wire-load estimate
-cw5 n5 vss 4f   $ wire-load estimate
-cw4 n4 vss 4f   $ wire-load estimate
-cw3 n3 vss 4f   $ wire-load estimate
-cw2 n2 vss 4f   $ wire-load estimate
-cw1 n1 vss 4f   $ wire-load estimate
 .ends input_stage_load
 
 .subckt input_stage avdd vss inp inn outp outn bias sl5 sl4 sl3 sl2 sl1 sl0 sr5 sr4 sr3 sr2 sr1 sr0
@@ -88,11 +81,5 @@ xmn4 outp inn tail tail sg13_hv_pmos w=160u l=0.8u ng=8 as=36.4p ad=30.4p ps=203
 * LOADS
 xleft outn vss sl5 sl4 sl3 sl2 sl1 sl0 input_stage_load
 xright outp vss sr5 sr4 sr3 sr2 sr1 sr0 input_stage_load
-
-* WIRE LOADS
-cwb bias vss 10f    $ wire-load estimate
-cwt tail vss 10f    $ wire-load estimate
-cwp outp vss 15f    $ wire-load estimate
-cwn outn vss 15f    $ wire-load estimate
 
 .ends input_stage

@@ -123,3 +123,112 @@ Cases of the second reading
      - The clamp ties the output NMOS gate to a replica diode with the source on;
        the vss hold is for power-down only.
      - wake bench with the input at 1.3 V and at 1.7 V.
+
+Review of the power gate
+------------------------
+
+The sequencer's leakage on dvdd broke the power-down limit at ff_hot, so its supply is
+now switched off with en. Before it was built, the change was reviewed alone against the
+specification and the plan: power-up with en tied high in both supply orders, en next to
+a clock edge, en low with the clock running, ready_n early, late and dropping, the ramp
+windows, the wake time and the power-down current. The review's own runs were one-off
+ngspice decks on the schematic (a 13 us transient of the gate-level sequencer behind the
+header at ff and 85 C, the same at ss and -40 C, and operating points of the header and
+of single kit cells), not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix in the circuit
+     - Covered by
+   * - 1
+     - A pull-down on the sequencer's clamp line, gated by run_n, fights the
+       sequencer while en is high and ready_n reads not ready (the line sat at
+       0.28 V, 173 uA in the driving cell).
+     - major
+     - No pull-down on the clamp line. The 24 trim lines keep theirs, which never
+       fight, because the sequencer drives them low whenever run_n is high.
+     - supply bench (enabled current); wake bench.
+   * - 2
+     - After an en low pulse shorter than the bias takes to report not ready, the
+       sequencer's clamp (en and not released) stayed low while the always-on gate
+       waited for ready_n, so the output ran unclamped while the bias restarted.
+     - major
+     - The RTL's clamp request is ``~released`` with no en term; the always-on
+       o21ai gives clamp = en and (request or ready_n). bias_en, bias_en_n and
+       clamp_n left the synthesised module.
+     - wake bench, third wake: en low for 130 ns at 70 us.
+   * - 3
+     - The enable delay does not hold the flops in reset at a power-up with en tied
+       high, because its node starts at vss.
+     - minor
+     - None needed: every flop but the enable age is reset by ready_n, so a random
+       age can only lengthen the wait. The claim was dropped from the cell.
+     - ramp bench, dvdd up with en tied to dvdd; the reset test from random flop
+       states waits for the logic bench (pending).
+   * - 4
+     - The power-down count: 8 always-on cells 23.5 nA, with the pull-downs 28.1 nA,
+       header 1.8 nA, trim pins 2.4 nA, level_down 7.8 nA, analog part 31 nA, about
+       72 nA in all at ff and 85 C against the 0.25 uA aim.
+     - minor
+     - The header was built as reviewed.
+     - supply bench at every corner (figures below the table).
+   * - 5
+     - Header size. 200 um has 57 to 144 ohm on over the corners and 1.8 nA off;
+       vvdd drooped at most 109 mV at a clock edge at ff and 85 C.
+     - minor
+     - 200 um, L 0.45u, with a rail wire-load estimate of 200 fF on vvdd.
+     - supply and ramp benches at every corner.
+   * - 6
+     - The gate-level transient with the header stopped at ss and -40 C at 2.5 us in
+       the review's own deck, as the ramp bench already does at ss_cold.
+     - major
+     - None in the circuit; the gate-level benches run at every corner before the
+       change lands, and any stop is a recorded miss.
+     - supply and ramp benches at ss_cold (figures below the table).
+   * - 7
+     - The enable delay's spread (112 ns at ff and 85 C, 165 ns at ss and -40 C)
+       lies well between the vvdd ramp (at most 6 ns) and ready_n's fall (at least
+       1 us); 30 to 50 ns is enough.
+     - minor
+     - About 47 ns (50 kohm rppd, 0.94 pF cap_cmim), a quarter of the reviewed
+       capacitor.
+     - wake bench (wake time unchanged).
+   * - 8
+     - No trim glitch and no floating level-shifter input: the highest trim line read
+       2 uV in power-down and 3.7 mV through the vvdd ramp.
+     - minor
+     - Pull-down size and reason stated in the cell.
+     - ramp bench.
+   * - 9
+     - The always-on cells sit outside the synthesised netlist and its timing.
+     - minor
+     - Said in the cell; the sequencer stays one single-supply netlist.
+     - the stock flow run, which waits (pending).
+   * - 10
+     - No simpler route meets the aim: the 19 flops alone leak about 0.4 uA, the kit
+       has no high-threshold or long-channel logic cells, an LV header leaks 5 nA and
+       has 280 to 514 ohm on, and a footer would let the outputs float high.
+     - minor
+     - None.
+     - none.
+
+Figures after the change, from the tree run of ``signoff/anntrim.toml`` on 2026-12-25
+(extracted input stage, the other blocks from their schematics):
+
+- Power-down at 85 C: 0.073 uA at ff_hot, 0.032 uA at tt and 0.023 uA at ss_cold, against
+  0.5 uA and the 0.25 uA aim.
+- Enabled current at tt: 111.3 uA, of which 4.4 uA is the new avdd detector.
+- Wake: 5.55 to 5.68 us at tt and 5.22 to 5.59 us at ff_hot, the clamp released in every
+  window and on again 110 ns after the short en pulse ended.
+- Ramp: the gate-level transient now stops before the count at every corner (finding 6
+  came true at tt and ff_hot too). Seven attempts are recorded in Design failures, "The
+  gate-level transients still stopped at some corners", and ramp_changes stays pending.
+- Slow avdd ramps with the RTL sequencer: no switch change at tt and ss_cold
+  (Slow supply ramps).
+- The supply bench at ss_cold and -40 C, which no row needs, stopped at 3.0 us as the
+  review predicted.

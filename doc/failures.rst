@@ -124,6 +124,45 @@ the ``signoff run`` of ``.ci/run`` and at 39 us under ``signoff sim`` and in the
 ``.ci/run``, and in hand-edited copies with 10 pF on the clock and en lines (39 us) and
 at reltol 5e-6 (4 us), so ramp_changes has no figure there.
 
+We read the waveforms around such a stop in a hand-edited copy of the ss_cold deck with
+more nodes saved and a 42 us stop time (schematic core, before the power gate). That copy
+stopped earlier, at 8.30 us, in the middle of a clock edge in window b, with avdd at
+0.86 V and rising, en high, ready_n high, the sequencer in reset, the clamp requested and
+every trim line low. Only the clock was moving, and no node oscillated or raced. The stop
+time moved between copies that differed only in the saved vectors and the stop time,
+which points at the solver rather than at the circuit.
+
+After the power gate was built, the ramp bench stopped the same way at tt and ff_hot too,
+where it had run to its end before. The attempts below are the committed bench under
+``signoff sim ... ramp`` or hand-edited copies of the deck that it wrote, each run once
+(extracted core, the rest schematic):
+
+=== ====================================================== ========== ========== ==========
+No. Change                                                 tt         ff_hot     ss_cold
+=== ====================================================== ========== ========== ==========
+1   none, the power gate as first built                    39.3 us    1.3 us     2.16 us
+2   2 pF of cap_cmim on vvdd                               not run    5 us run   3.30 us
+                                                                      clean
+3   as 2, with trapezoidal integration                     not run    not run    1.98 us
+4   as 2, with the PNP detector in the bias                39.3 us    1.3 us     not run
+5   as 4, trtol 1                                          39.3 us    39.3 us    not run
+6   as 4, the clock through a kit buffer on dvdd           2.8 us     16.8 us    not run
+7   as 4, the header drawn as one finger                   34.3 us    not run    not run
+=== ====================================================== ========== ========== ==========
+
+Each stopped with "timestep too small", at ``clk``, ``clk_src`` or, in 7, inside a pnpMPA
+of the bias, in every case before the count. At 39.3 us the sequencer releases the trims
+and drives all twelve trim level shifters at once, and at 1.3 us and 2.16 us dvdd is
+still ramping with en tied to it. In the first ss_cold run vvdd and the sequencer's
+outputs followed the ramp within 10 mV, and the dvdd current wandered between 1 and 8 uA
+in the last 10 ns without a rising swing. A diagnostic copy with the header replaced by a
+0 V source, so that the sequencer sits on dvdd itself as before, ran through 41 us at tt,
+past the trim release, and through 5 us at ff_hot. With a 1 ohm resistor in place of the
+header it also ran through 41 us at tt, but stopped at 1.3 us at ff_hot. So the switched
+rail is what tips the solver, and no oscillation or race was seen behind it. ramp_changes stays pending with
+no figure at any corner. The 2 pF capacitor on vvdd is kept, because it also holds the
+rail at a clock edge, where the review of the power gate saw a droop of about 0.1 V.
+
 Power-down current over its limit at ff_hot
 -------------------------------------------
 
@@ -134,10 +173,13 @@ schematic). At tt and 85 C dvdd gives 0.124 uA, at ss_cold and 85 C 0.013 uA. Ca
 the gate-level sequencer, 117 kit cells with 19 flops, leaks about 7 nA a cell at the
 fast corner; the clock gate stops its switching but not its leakage, and the plan's
 0.2 uA for dvdd did not count the 12-bit count that the 2048-cycle ramp hold needs.
-Open: the planned fix switches the sequencer's supply off with en through a header and
-keeps only the output gates (an AND with en on each set, reset and clamp line, and the
-en inverter for bias_en_n) on dvdd, so that the trims hold and the bias and clamp stay
-off; the enable-age count must then start from reset when the header closes.
+Fix: the sequencer's supply is switched off with en by a 200 um thick-oxide PMOS
+header (``cells/power_gate.spice``), and eight always-on kit cells on dvdd drive
+bias_en, the clamp and 24 minimum NMOS pull-downs that hold every trim line low while
+the sequencer is off. The supply bench at ff_hot and 85 C then read 0.068 uA in
+power-down, 0.031 uA from avdd and 0.037 uA from dvdd (``signoff sim ... supply
+--corner ff_hot``, schematic). The change was reviewed before it was built
+(``doc/design_review.rst``, review of the power gate).
 
 Trim latches came back in their old state after a short avdd dropout
 --------------------------------------------------------------------
@@ -176,3 +218,56 @@ which the solver could not follow at that edge. Fix: the bridges' edges are 1 ns
 buffers' own inputs would see from a real gate, and the deck keeps the 10 ns default step
 limit. The copy then ran to its end at tt, and so did the committed bench under
 ``signoff sim ... wake`` (5.66 and 5.53 us at tt, and 6.36 us at worst at ss_cold, schematic).
+
+The trim benches' decoder set the wrong switches on one sample
+---------------------------------------------------------------
+
+Seen: in the trim bench over 10 mismatch samples at tt (extracted core), sample 2 alone
+gave steps from 0.240 to 0.489 mV against 0.32 to 0.48 mV, while the other nine lay
+inside. Cause: the drive subcircuit of the DC and AC benches took each bit of the left
+and right unit counts as a floor of the solved node voltage, and on that sample the
+nodes landed a hair under an even integer, so 31 odd codes set the wrong switches. A
+hand-edited copy with the floors rounded gave 0.391 to 0.448 mV on every sample. Fix: each
+bit rounds the count before its floors (``benches/drive.spice``).
+
+The phase margin read garbage at 85 C
+-------------------------------------
+
+Seen: with the new avdd detector and the extracted core, the stability bench read a 0 dB
+crossing at 53 kHz and 42 kHz at tt and ff_hot at 85 C, and the loop gain above 10 kHz
+jumped by tens of dB from point to point, while the operating point was normal
+(``signoff sim ... stability --corner tt,ss_cold,ff_hot``). The same deck with the
+earlier bias cell gave a clean loop. Cause: the bench opens the loop with 1 GH and closes
+it for AC with 1 F, so its AC matrix is badly scaled, and nodes that reach ground only
+through leakage then spoil the solution. The extracted core has many such nets (see
+below), and the detector's hysteresis switch, below its sink, left one more. A copy with
+``rshunt`` of 1e12 ohm gave the clean loop. Moving the hysteresis switch above its sink
+alone did not cure it. Fix: the bench adds 1 Tohm from every node to ground, which moves no
+operating point by more than picoamperes, and the switch stays above the sink, so that its
+node is held at vss. The stability bench now also leaves out its figures when the loop has
+more than one 0 dB crossing or a phase outside -360 to 0 degrees there, so such a loop
+reads as not measured instead of as a margin. The margins are then 79.2 to 81.5 degrees at
+the three corners (``signoff sim ... stability``, extracted core).
+
+The schematic's ladder fault went unseen once the core was drawn
+----------------------------------------------------------------
+
+Seen: with the layout named in ``signoff/anntrim.toml``, the planted fault that draws the
+16-unit segment as 8 units in the schematic no longer broke trim_monotonic, because every
+bench simulates the extracted core, which a schematic patch does not touch (a run of the
+faults alone on a configuration that includes ``signoff/anntrim.toml``). Fix: the same slip
+is planted in the layout script (a Metal1 strap that shorts 8 of the segment's units), which
+trim_monotonic catches with 2 to 4 reversals, and the schematic patch is judged by LVS in
+``signoff/core.toml``.
+
+The extraction leaves the rppd bodies on floating nets
+------------------------------------------------------
+
+Seen: the extracted input stage holds 162 nets with no device on them, one for each rppd
+body, which carry the body's capacitance and reach ground only through 1e15 ohm. On them
+the AC matrix of the stability bench was ill-conditioned, and the phase margin read 312.7
+degrees at tt and 85 C and -60.4 degrees at ff_hot and 85 C. The same deck on a copy of the
+netlist without those nets gave 80.9 and 79.8 degrees. This is how the sign-off tool's
+extraction writes rppd, not a fault of the drawing, so the layout is unchanged. The
+stability bench conditions its matrix with 1 Tohm from every node to ground (see "The phase
+margin read garbage at 85 C with the PNP detector") and then gives 80.9 and 79.7 degrees.

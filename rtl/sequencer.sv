@@ -11,10 +11,7 @@ module sequencer #(
     input  logic       ready_n,
     input  logic       trim_sign,
     input  logic [4:0] trim,
-    output logic       bias_en,
-    output logic       bias_en_n,
     output logic       clamp,
-    output logic       clamp_n,
     output logic [5:0] lset,
     output logic [5:0] lrst,
     output logic [5:0] rset,
@@ -95,11 +92,10 @@ module sequencer #(
   // OUTPUTS
   logic drive;
 
+  // The power gate's always-on cells make bias_en and the final clamp from en and ready_n,
+  // so the clamp request here carries no en term and holds through a short en low pulse.
   assign drive = trims_on & en & ~ready_n;
-  assign bias_en = en;
-  assign bias_en_n = ~en;
-  assign clamp = en & ~released;
-  assign clamp_n = ~clamp;
+  assign clamp = ~released;
   assign lset = drive ? ~left : '0;
   assign lrst = drive ? left : '0;
   assign rset = drive ? ~right : '0;

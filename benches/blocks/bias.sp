@@ -1,8 +1,9 @@
 bias block: sink currents, supply current and ready thresholds
 
 * SUPPLIES
-* avdd ramps 2.3 V to vdd from 100 us to 200 us, dvdd ramps 0.7 V to dvdd from 250 us to 350 us
-va avdd 0 pwl(0 {vdd} 60u {vdd} 70u 2.3 100u 2.3 200u {vdd} 400u {vdd})
+* avdd ramps 2.3 V to vdd from 100 us to 200 us and back to 2.3 V from 400 us to 500 us,
+* dvdd ramps 0.7 V to dvdd from 250 us to 350 us
+va avdd 0 pwl(0 {vdd} 60u {vdd} 70u 2.3 100u 2.3 200u {vdd} 400u {vdd} 500u 2.3)
 vd dvdd 0 pwl(0 {dvdd} 220u {dvdd} 230u 0.7 250u 0.7 350u {dvdd} 400u {dvdd})
 
 * ENABLE DRIVER
@@ -29,7 +30,7 @@ xpout out_load out_load avdd avdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p 
 .control
 set num_threads=1
 save i(vmin) i(vms2) i(vmout) i(va) i(vd) v(avdd) v(dvdd) v(ready_n)
-tran 20n 400u uic
+tran 20n 500u uic
 
 meas tran iin avg i(vmin) from=20u to=28u
 meas tran is2 avg i(vms2) from=20u to=28u
@@ -40,6 +41,17 @@ meas tran ia_off avg i(va) from=45u to=49u
 meas tran id_off avg i(vd) from=45u to=49u
 meas tran avdd_th find v(avdd) when v(ready_n)=0.4 fall=1 from=100u to=200u
 meas tran dvdd_th find v(dvdd) when v(ready_n)=0.4 fall=1 from=250u to=350u
+meas tran avdd_release find v(avdd) when v(ready_n)=0.4 rise=1 from=400u to=500u
+
+* READY_N HELD ON THE SLOW RAMPS
+* ready_n must stay low from just after its fall to the top of the rising avdd ramp, and
+* high from just after its rise to the bottom of the falling one
+meas tran ready_t when v(ready_n)=0.4 fall=1 from=100u to=200u
+meas tran release_t when v(ready_n)=0.4 rise=1 from=400u to=500u
+let held_from = ready_t + 1u
+let released_from = release_t + 1u
+meas tran held_max max v(ready_n) from=$&held_from to=200u
+meas tran released_min min v(ready_n) from=$&released_from to=500u
 
 let ib_in_ua = iin*1e6
 let ib_s2_ua = is2*1e6
@@ -55,5 +67,10 @@ echo "dvdd_enabled_ua = $&dvdd_enabled_ua"
 echo "powerdown_ua = $&powerdown_ua"
 echo "avdd_threshold_v = $&avdd_th"
 echo "dvdd_threshold_v = $&dvdd_th"
+let hysteresis_mv = (avdd_th - avdd_release)*1e3
+echo "avdd_release_v = $&avdd_release"
+echo "avdd_hysteresis_mv = $&hysteresis_mv"
+echo "ready_n_held_max_v = $&held_max"
+echo "ready_n_released_min_v = $&released_min"
 .endc
 .end

@@ -44,7 +44,9 @@ rgr2 gr2 sr2 1k
 rgr1 gr1 sr1 1k
 rgr0 gr0 sr0 1k
 
-xdut avdd 0 inp inn outp outn bias sl5 sl4 sl3 sl2 sl1 sl0 sr5 sr4 sr3 sr2 sr1 sr0 input_stage
+* The extracted core renumbers its devices, so the currents come from ammeters here.
+vtail vss 0 0   $ every load current, the tail current
+xdut avdd vss inp inn outp outn bias sl5 sl4 sl3 sl2 sl1 sl0 sr5 sr4 sr3 sr2 sr1 sr0 input_stage
 
 * STAGE-2 INPUT STAND-IN
 vs2 s2 0 1.6
@@ -61,18 +63,16 @@ save vo
 * OPERATING POINT AT CODE 0
 alter vgl5 dc = supply
 alter vgr5 dc = supply
-save vo outp outn @n.xdut.xmp1.nsg13_hv_pmos[ids] @n.xdut.xmp1.nsg13_hv_pmos[gm] @n.xdut.xmt.nsg13_hv_pmos[ids] @vavdd[i]
+save vo outp outn vtail#branch @vavdd[i]
 op
-let itail = 1e6*@n.xdut.xmt.nsg13_hv_pmos[ids]
+let itail = 1e6*vtail#branch
 echo "tail_ua = $&itail"
-let iogm = 1000*@n.xdut.xmp1.nsg13_hv_pmos[ids]/@n.xdut.xmp1.nsg13_hv_pmos[gm]
 let itotal = -1e6*@vavdd[i]
 let vout_cm = (v(outp) + v(outn))/2
-echo "iogm_mv = $&iogm"
 echo "supply_ua = $&itotal"
 echo "out_cm_v = $&vout_cm"
-let iside = 4*@n.xdut.xmp1.nsg13_hv_pmos[ids]
-let rload = vout_cm/iside
+set outcm = "$&vout_cm"
+let rload = 2*vout_cm/vtail#branch
 set rload = "$&rload"
 destroy all
 
@@ -91,9 +91,9 @@ destroy all
 
 * TAIL HEADROOM AT THE TOP OF THE COMMON MODE
 alter vcm dc = 1.7
-save v(xdut.tail) v(bias) @n.xdut.xmt.nsg13_hv_pmos[ids]
+save v(xdut.tail) v(bias) vtail#branch
 op
-let itail = 1e6*@n.xdut.xmt.nsg13_hv_pmos[ids]
+let itail = 1e6*vtail#branch
 echo "tail_top_ua = $&itail"
 let vsd_tail = supply - v(xdut.tail)
 let vsg_mirror = supply - v(bias)
@@ -129,26 +129,13 @@ while c <= 31
     meas dc vlo find vo at=$&xlo
     let gain = (vhi - vlo)/2m
     echo "a1 = $&gain"
+    * I/gm as the load voltage over A1. The pair's output resistance makes it read about 2 % high.
+    let iogm = 1000*$outcm/gain
+    echo "iogm_mv = $&iogm"
   end
   destroy
   let c = c + 1
 end
-
-* SWITCH RESIDUAL
-* The last code (+31) leaves every left switch on, so each switch carries the load current less
-* what still flows in its segment.
-save @n.xdut.xmp1.nsg13_hv_pmos[ids] @n.xdut.xleft.xs0.nsg13_hv_nmos[ids] @n.xdut.xleft.xs1.nsg13_hv_nmos[ids] @n.xdut.xleft.xs2.nsg13_hv_nmos[ids] @n.xdut.xleft.xs3.nsg13_hv_nmos[ids] @n.xdut.xleft.xs4.nsg13_hv_nmos[ids] @n.xdut.xleft.xs5.nsg13_hv_nmos[ids]
-op
-let iload = 4*@n.xdut.xmp1.nsg13_hv_pmos[ids]
-let iswitch = vector(6)
-let iswitch[0] = @n.xdut.xleft.xs0.nsg13_hv_nmos[ids]
-let iswitch[1] = @n.xdut.xleft.xs1.nsg13_hv_nmos[ids]
-let iswitch[2] = @n.xdut.xleft.xs2.nsg13_hv_nmos[ids]
-let iswitch[3] = @n.xdut.xleft.xs3.nsg13_hv_nmos[ids]
-let iswitch[4] = @n.xdut.xleft.xs4.nsg13_hv_nmos[ids]
-let iswitch[5] = @n.xdut.xleft.xs5.nsg13_hv_nmos[ids]
-let residual = 100*vecmax(1 - iswitch/iload)
-echo "residual_pct = $&residual"
 
 * STEPS AND RANGE
 let vos = -1000*vbal

@@ -37,13 +37,15 @@ rgnd3 gnd3 0 1k
 rgnd4 gnd4 0 1k
 
 * INPUT TRIP LEVEL
-* xls5 holds out low and xls6 holds out high, and one source sweeps set of the first and reset
-* of the second to find the input level that overpowers the latch.
+* xls5 is reset and xls6 set by a pulse at the start, and then one slow ramp raises set of the
+* first and reset of the second to find the input level that overpowers the latch. The pulse,
+* not a nodeset, decides the starting state, because with mismatch the operating point can
+* land in the other one.
 vavdd5 avdd5 0 {vdd}
-vtrip trip 0 0
-xls5 dvdd avdd5 0 trip 0 out5 outn5 level_shifter
-xls6 dvdd avdd5 0 0 trip out6 outn6 level_shifter
-.nodeset v(xls5.sa)={vdd} v(xls5.sb)=0 v(xls6.sa)=0 v(xls6.sb)={vdd}
+vtrip trip 0 pwl(0 0 2u 0 67u 1.3)
+vstart start 0 pwl(0 {dvdd} 1u {dvdd} 1.01u 0)
+xls5 dvdd avdd5 0 trip start out5 outn5 level_shifter
+xls6 dvdd avdd5 0 start trip out6 outn6 level_shifter
 
 * LOADS
 * out carries the widest trim switch gate, out_n an enable gate.
@@ -64,12 +66,13 @@ xlo6 0 out6 0 0 sg13_hv_nmos w=128u l=0.45u ng=16 as=26.72p ad=24.32p ps=150.7u 
 set num_threads=1
 
 * TRIP LEVELS
-save avdd5 out5 out6
-dc vtrip 0 1.3 5m
-meas dc vfull5 find v(avdd5) at=0
+* The ramp is 20 mV/us, slow against the latch, which flips in under 20 ns.
+save avdd5 out5 out6 trip
+tran 10n 67u
+meas tran vfull5 find v(avdd5) at=1u
 let vmid5 = vfull5/2
-meas dc trip_set when v(out5)=$&vmid5 rise=1
-meas dc trip_reset when v(out6)=$&vmid5 fall=1
+meas tran trip_set find v(trip) when v(out5)=$&vmid5 rise=1 from=2u
+meas tran trip_reset find v(trip) when v(out6)=$&vmid5 fall=1 from=2u
 echo "set_trip_v = $&trip_set"
 echo "reset_trip_v = $&trip_reset"
 destroy all

@@ -1,0 +1,88 @@
+Power gate
+==========
+
+The power gate switches the sequencer's supply off with ``en`` and keeps the few
+signals that must stay defined in power-down on dvdd. The gate-level sequencer leaks
+about 7 nA a cell at ff and 85 C, so its 114 cells alone would use up the power-down
+budget. With the gate, the only logic left on dvdd is eight kit cells and 24
+minimum NMOS pull-downs.
+
+Header
+------
+
+A 200u/0.45u sg13_hv_pmos in 20 fingers connects dvdd to ``vvdd``, the sequencer's
+rail, while ``en_n`` is low. Its on-resistance is 57 to 144 ohm over the corners. Without
+decoupling, vvdd drooped by about 0.1 V at a clock edge at ff and 85 C. Off, it leaks
+1.8 nA at ff and 85 C. We use the thick-oxide device because an LV PMOS of the same on-resistance
+leaks more than 5 nA. A 200 fF estimate stands for the rail wiring, and 2 pF of
+cap_cmim (36 um square) decouples vvdd, which the header charges in under 1 ns.
+
+Always-on logic
+---------------
+
+- ``en_n`` is ``en`` inverted and drives the header gate.
+- ``en_seq`` is ``en`` delayed by about 47 ns (50 kohm of rppd into 0.94 pF of
+  cap_cmim and an inverter) and ANDed with ``en``. vvdd is up in under 10 ns at
+  every corner, so the flops leave reset on a full rail. The fall is not delayed.
+- ``run`` is high while ``en`` is high and ``ready_n`` reads ready. Its inverse gates
+  the 24 trim-line pull-downs, so no level-shifter input floats while vvdd is off or
+  ramping. The sequencer drives the same lines low whenever it is not running, so the
+  pull-downs never fight it.
+- ``clamp`` is ``en`` and (``clamp_seq`` or ``ready_n``), from an o21ai and an
+  inverter. The clamp is held on while the bias reads not ready whatever the gated
+  domain does, and it is off in power-down. The clamp line has no pull-down, because
+  one would fight the sequencer's request while ``ready_n`` is high.
+- ``en`` itself drives the bias enable shifter, so the bias does not wait for the
+  gated domain.
+
+These cells are placed by hand outside the synthesised netlist, which stays one
+single-supply sequencer for the stock flow. Note that the flow's timing does not see
+them. The RTL sequencer keeps its state in d_cosim while vvdd is off, which the
+gate-level netlist does not, so benches that need the power-down state use the
+gate-level sequencer.
+
+Ports
+-----
+
+=============== ====== =========================================================
+Port            Level  Function
+=============== ====== =========================================================
+dvdd            supply logic supply, always on
+vss             supply ground
+en              dvdd   enable pin
+ready_n         dvdd   ready from level_down, low while the bias runs on good supplies
+clamp_seq       vvdd   the sequencer's clamp request, high until the trims are released
+vvdd            supply the sequencer's switched rail
+en_seq          dvdd   delayed enable for the sequencer
+en_n            dvdd   inverted enable, to the header and the bias enable shifter
+clamp, clamp_n  dvdd   to the clamp level shifter
+lset, lrst,     dvdd   the 24 trim set and reset lines, pulled low unless ``run``
+rset, rrst
+=============== ====== =========================================================
+
+Results
+-------
+
+The change was reviewed before it was built (Design review, "Review of the power gate").
+The supply and ramp benches use the gate-level sequencer and the wake bench the RTL
+sequencer in d_cosim. "Tree run" is ``signoff run signoff/anntrim.toml`` in the working
+tree on 2026-12-25, with its bench folders under ``build/signoff/anntrim/spec/``.
+
+=================== ====================================== ======================================
+Figure              Value                                  Run
+=================== ====================================== ======================================
+powerdown current   0.073 uA (ff_hot, 85 C), 0.032 uA      supply, tree run of
+                    (tt, 85 C), 0.023 uA (ss_cold, 85 C)   ``signoff/anntrim.toml``
+enabled current     111.3 uA (tt)                          supply, tree run
+wake time           5.55 to 5.68 us (tt), 5.22 to 5.59 us  wake, tree run
+                    (ff_hot), clamp released in each
+                    window
+short en pulse      clamp on 110 ns after en returns       wake, third window at 70 us, tree run
+slow avdd ramps     0 switch changes at tt and ss_cold     Slow supply ramps
+fast supply ramps   no figure, the gate-level transient    ramp (Design failures)
+                    stops before the count
+=================== ====================================== ======================================
+
+The supply and wake figures are on the extracted input stage with the other blocks from
+their schematics. The powerdown figure at ff_hot was 0.068 uA before the bias cell took
+its PNP detector (``signoff sim ... supply --corner ff_hot``, schematic core).

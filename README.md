@@ -14,58 +14,73 @@ each step is about 0.43 mV at 27 C.
 A second stage (degenerated PMOS pair, low-voltage cascode mirror, 20 pF Miller
 capacitor) and a class-A output stage follow. A sequencer on the logic supply enables
 the bias, drives the trim latches once the bias reports good supplies, and then
-releases the output clamp.
+releases the output clamp. Its supply is switched off with en by a thick-oxide PMOS
+header, and a few always-on cells hold the clamp and every trim line in power-down.
 
 ```
- dvdd domain                               avdd domain
-              +------------+  bias_en   +----+     +--------------------+
- en --------->|            |----------->| LS |---->| bias (constant gm, |--> bias currents
- clk -------->| sequencer  |  clamp     +----+     |  start-up, ready)  |
- trim_sign -->|            |----------->| LS |--+  +--------------------+
- trim[4:0] -->|  decoder   |  set/reset +----+  |            |
-              |            |===========>| LS |x6|==> left ladder switches
-              |            |===========>| LS |x6|==> right ladder switches
-              |            |<--ready_n--[level_down]<-------+
-              +------------+                  |
-                                              v  clamp
+ dvdd domain                                                   avdd domain
+               +-------------------+  clamp                +----+
+ en ---------->| power gate:       |---------------------->| LS |--> output-stage clamp
+               |  header to vvdd,  |  en                   +----+    +--------------------+
+               |  clamp gate,      |---------------------->| LS |--->| bias (constant gm, |--> bias currents
+               |  trim pull-downs  |                       +----+    |  start-up, ready)  |
+               +-------------------+                                 +--------------------+
+                  | vvdd   ^ clamp request   ^                                  |
+                  v        |                 | ready_n (to both)                |
+ clk -------->+-------------------+          +---------------------- [level_down] <--+
+ trim_sign -->| sequencer on vvdd,|  set/reset +-------+
+ trim[4:0] -->|  decoder          |===========>| LS x6 |==> left ladder switches
+              |                   |===========>| LS x6 |==> right ladder switches
+              +-------------------+            +-------+
+
  inp, inn --> [input stage: PMOS pair, ] --> [stage 2: degenerated PMOS pair, ] --> [output stage: NMOS CS, ] --> out
               [rppd loads, 6-bit ladders]    [LV cascode mirror, 20 pF Miller ]     [PMOS source, clamp     ]
 ```
 
 ## Results
 
-Figures on the schematic, with estimated wire loads, from
-`signoff sim signoff/anntrim.toml BENCH` with the bench named in the table, at every
-corner that the row names (tt: 3.3 V, 27 C, dvdd 1.2 V; ss_cold: ss, 3.0 V, -40 C,
-dvdd 1.08 V; ff_hot: ff, 3.6 V, 85 C, dvdd 1.32 V; some rows add temperatures or
-supplies). The worst figure is given with where it fell. The whole `signoff run` of
-`.ci/run` on a clean clone (29 minutes on 8 cores) gave the same worst figures, with
-the level shifters of the last change. What is not met or not built yet is in
-`signoff/pending`.
+Every figure below comes from a run with the drawn input stage's extracted netlist and the
+other blocks from their schematics, unless the row says otherwise. "Tree run" is
+`signoff run -j 5 signoff/anntrim.toml` in the working tree on 2026-12-25, whose bench
+folders are kept under `build/signoff/anntrim/spec/`. Other runs are
+`signoff sim signoff/anntrim.toml BENCH --corner C` with the folder named. Corners are
+tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss, 3.0 V, -40 C, dvdd 1.08 V) and ff_hot
+(ff, 3.6 V, 85 C, dvdd 1.32 V), and some rows add temperatures or supplies. What is not
+met or not built yet is in `signoff/pending`.
 
-| Row | Limit | Worst figure (where) | Bench |
-|---|---|---|---|
-| function_typical | -0.3 to 0.3 mV | -0.198 mV with +6 mV injected (code -14), +0.136 mV with -6 mV (code +14), tt | chip |
-| offset_trimmed | -0.3 to 0.3 mV | -0.198 to +0.195 mV over 30 mismatch samples, tt | offset |
-| offset_untrimmed | reported | -1.07 to +0.90 mV, sigma 0.50 mV, 30 samples, tt | offset |
-| trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | trim |
-| trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, all corners | trim |
-| trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | trim |
-| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | gain |
-| phase_margin | at least 55 degrees | 78.4 degrees (ff_hot, -40 C) | stability |
-| output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | swing |
-| noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | noise |
-| wake_time | at most 10 us | 6.35 us (ss_cold); 5.53 and 5.66 us at tt | wake |
-| bias_startup | at most 10 us | 1.57 us from en (ss_cold); 0 us after a slow avdd ramp | startup |
-| supply_enabled | at most 220 uA | 106.9 uA, tt (143.1 uA at ff_hot, 85 C, not a limit there) | supply |
-| supply_powerdown | at most 0.5 uA | **missed**: 0.864 uA (ff_hot, 85 C), of which 0.832 uA is sequencer leakage; 0.147 uA (tt, 85 C), 0.035 uA (ss_cold, 85 C) | supply |
-| ramp_changes | 0 switches | 0 in all eleven ramp windows at tt and ff_hot; no figure at ss_cold, where the transient stops (see `doc/failures.rst`) | ramp |
+| Row | Limit | Worst figure (where) | Run | Netlist |
+|---|---|---|---|---|
+| function_typical | -0.3 to 0.3 mV | -0.198 mV with +6 mV injected (code -14), +0.136 mV with -6 mV (code +14), tt | `.ci/run` before the core was drawn | schematic |
+| offset_trimmed | -0.3 to 0.3 mV | -0.201 to +0.205 mV over 30 mismatch samples, tt | offset, tt | extracted core |
+| offset_untrimmed | reported | -0.79 to +0.89 mV, sigma 0.40 mV, 30 samples, tt | offset, tt | extracted core |
+| trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | tree run | extracted core |
+| trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, every corner | tree run | extracted core |
+| trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | tree run | extracted core |
+| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | tree run | extracted core |
+| phase_margin | at least 55 degrees | 79.2 degrees (ff_hot, -40 C) | tree run | extracted core |
+| output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | tree run | extracted core |
+| noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | tree run | extracted core |
+| wake_time | at most 10 us | 5.68 us (tt), 5.59 us (ff_hot); 6.36 us at ss_cold in an earlier run | tree run; ss_cold from `signoff sim ... wake` before the core was drawn and before the PNP detector | extracted core; ss_cold schematic |
+| bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | tree run | no core |
+| supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | tree run | extracted core |
+| supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | tree run | extracted core |
+| ramp_changes | 0 switches | **no figure**: the gate-level transient stops before the count at every corner since the sequencer has its own switched rail (`doc/failures.rst`) | tree run | extracted core |
+
+The drawn core alone (`signoff/core.toml`) passes DRC with no violation, matches its
+schematic in LVS (164 devices, 19 ports), carries 732.5 fF of extracted wiring on
+8360 um2, and steps by 0.400 to 0.431 mV between adjacent codes at 27 C (its own
+`signoff run`). Runs outside CI are in `doc/crossings.rst`, `doc/mismatch.rst` and
+`doc/ramps.rst`.
 
 ## Use
 
 ```
-make          # production trim of the whole circuit at typical: prints code and residual
-make test     # pytest, then signoff run on each configuration, then signoff/pending
+make             # production trim of the whole circuit at typical: prints code and residual
+make test        # pytest, the layout rule check, signoff run on each configuration, signoff/pending
+make layout      # draws the input stage into build/layout/input_stage.gds
+make crossings   # benches at the crossings of the corners, outside CI
+make mismatch    # level-shifter, bias and trim benches over fixed seeds, outside CI
+make ramp-slow   # 1 ms avdd ramps with the RTL sequencer at tt and ss_cold, outside CI
 ```
 
 `make` builds the sequencer for d_cosim and as a gate-level netlist, then runs the chip
@@ -76,9 +91,9 @@ best of it and its neighbours. It refuses an untrimmable part and a garbled read
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog,
-Yosys with read_slang, Python 3 with pytest, and `signoff`, the project's sign-off
-tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed
-off. Until the drawn core, the model, the logic bench and the flow are built, the run
+Yosys with read_slang, KLayout with its Python module, Python 3 with pytest, and
+`signoff`, the project's sign-off tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed
+off. Until the model, the logic bench and the flow are built, the run
 ends SIGNOFF OPEN at best, with every open item in `signoff/pending`.
 
 ## Repository
@@ -87,8 +102,9 @@ ends SIGNOFF OPEN at best, with every open item in `signoff/pending`.
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `anntrim.spice` wires them |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one a row, and block benches under `blocks/` |
+| layout/ | the klayout.db script that draws the input stage |
+| benches/ | ngspice decks, one a row, block benches under `blocks/`, and the configurations of the runs outside CI |
 | anntrim/ | production trim, its ngspice back end, bench commands, netlist writer |
 | tests/ | pytest suite, and planted faults under `faults/` |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | block notes, design failures and the design-review table |
+| signoff/ | configurations (the whole circuit, and the drawn core alone), locked limits and the pending list |
+| doc/ | block notes, design failures, the design-review tables, crossings, mismatch and slow ramps |
