@@ -50,9 +50,9 @@ met or not built yet is in `signoff/pending`.
 
 | Row | Limit | Worst figure (where) | Run | Netlist |
 |---|---|---|---|---|
-| function_typical | -0.3 to 0.3 mV | -0.198 mV with +6 mV injected (code -14), +0.136 mV with -6 mV (code +14), tt | `.ci/run` before the core was drawn | schematic |
-| offset_trimmed | -0.3 to 0.3 mV | -0.201 to +0.205 mV over 30 mismatch samples, tt | offset, tt | extracted core |
-| offset_untrimmed | reported | -0.79 to +0.89 mV, sigma 0.40 mV, 30 samples, tt | offset, tt | extracted core |
+| function_typical | -0.3 to 0.3 mV | +0.157 mV with +6 mV injected (code -14), +0.198 mV with -6 mV (code +15), tt | tree run | extracted core |
+| offset_trimmed | -0.3 to 0.3 mV | -0.201 to +0.205 mV over 30 mismatch samples, tt | tree run | extracted core |
+| offset_untrimmed | reported | -0.79 to +0.89 mV, sigma 0.40 mV, 30 samples, tt | tree run | extracted core |
 | trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | tree run | extracted core |
 | trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, every corner | tree run | extracted core |
 | trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | tree run | extracted core |
@@ -60,7 +60,7 @@ met or not built yet is in `signoff/pending`.
 | phase_margin | at least 55 degrees | 79.2 degrees (ff_hot, -40 C) | tree run | extracted core |
 | output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | tree run | extracted core |
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | tree run | extracted core |
-| wake_time | at most 10 us | 5.68 us (tt), 5.59 us (ff_hot); 6.36 us at ss_cold in an earlier run | tree run; ss_cold from `signoff sim ... wake` before the core was drawn and before the PNP detector | extracted core; ss_cold schematic |
+| wake_time | at most 10 us | 5.68 us (tt), 5.59 us (ff_hot); 6.36 us at ss_cold in an earlier run, whose run in the tree run did not finish in the 30 minutes it then had on a loaded machine | tree run; ss_cold from `signoff sim ... wake` before the core was drawn and before the PNP detector | extracted core; ss_cold schematic |
 | bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | tree run | no core |
 | supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | tree run | extracted core |
 | supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | tree run | extracted core |
