@@ -3,7 +3,7 @@ anntrim wake-up: enable to output within 0.5 mV, RTL sequencer in d_cosim
 .include $ROOT/benches/sequencer_cosim.spice
 
 * SUPPLIES, CLOCK AND PINS
-* The RTL sequencer runs once a process, so one transient holds both wakes: enabled from
+* The RTL sequencer runs once a process, so one transient holds every wake: enabled from
 * 2 us to 20 us, powered down to 30 us, woken 50 ns after a clock edge with the input at
 * 1.3 V, powered down again at 50 us, input moved to 1.7 V, woken again at 60 us. At 70 us
 * en drops for 130 ns, shorter than the bias takes to report not ready, and the output must
