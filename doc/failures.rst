@@ -271,3 +271,22 @@ netlist without those nets gave 80.9 and 79.8 degrees. This is how the sign-off 
 extraction writes rppd, not a fault of the drawing, so the layout is unchanged. The
 stability bench conditions its matrix with 1 Tohm from every node to ground (see "The phase
 margin read garbage at 85 C with the PNP detector") and then gives 80.9 and 79.7 degrees.
+
+The input-stage block bench was voided on the extracted core
+------------------------------------------------------------
+
+Seen: once the core was drawn, ``signoff sim ... blk_input_stage`` voided every run, because
+the bench read device currents by their schematic names, which the extracted netlist
+renumbers. Fix: an ammeter in the core's vss lead gives the tail current, and I/gm is taken
+from the output level and the gain, which reads about 2 % high against the device probes at
+tt. The switch-residual probe, which no requirement judged, was dropped.
+
+The level-shifter trip sweep started in the wrong state on some samples
+-----------------------------------------------------------------------
+
+Seen: over 30 mismatch samples at tt, samples 7, 10 and 16 of the level-shifter block bench
+were void, because the DC sweep of the trip level started from a nodeset that the operating
+point did not keep (``out5`` at 3.17 V on sample 7). Fix: a reset and set pulse at the start
+decides the state, and a 20 mV/us transient ramp finds the trip levels (0.676 V and 0.637 V at
+tt, nominal, against means of 0.674 V and 0.632 V over the 27 valid samples of the sweep). All 30 samples then gave figures at every
+corner (Mismatch).
