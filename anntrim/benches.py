@@ -18,6 +18,8 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 DRIVE_NETS = ("bias_en bias_en_n clamp clamp_n "
               "lset5 lset4 lset3 lset2 lset1 lset0 lrst5 lrst4 lrst3 lrst2 lrst1 lrst0 "
               "rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0")
+# KLU, because the default sparse solver spends most of each op or transient factoring
+SOLVER = ".option klu"
 
 
 def environment():
@@ -40,6 +42,7 @@ def includes(header, netlist, *extra):
 def follower_deck(header, netlist):
     return f"""anntrim follower offset fixture
 {includes(header, netlist, 'benches/drive.spice')}
+{SOLVER}
 vavdd avdd 0 {{vdd}}
 vdvdd dvdd 0 {{dvdd}}
 vcode code 0 0
@@ -87,6 +90,7 @@ def chip_deck(header, netlist, sequencer, injected_mv):
     # offset is read over 12-14 us, after the 10 us wake-up of the specification.
     return f"""anntrim whole-circuit trim fixture
 {includes(header, netlist)}
+{SOLVER}
 .include {sequencer}
 .param neg=0 t4=0 t3=0 t2=0 t1=0 t0=0
 vavdd avdd 0 {{vdd}}

@@ -44,6 +44,8 @@ evo vo 0 outp outn 1
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 let supply = @vavdd[dc]
 save vo
 

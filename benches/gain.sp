@@ -29,6 +29,8 @@ xdrive dvdd 0 code bias_en bias_en_n clamp clamp_n
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 save out inp inn
 foreach shift -0.5 0 0.5
   alterparam shift = $shift

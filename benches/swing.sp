@@ -25,6 +25,8 @@ xdrive dvdd 0 code bias_en bias_en_n clamp clamp_n
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 save out inp inn mid
 dc vin 0 3 5m
 let error = v(inp)-v(inn)

@@ -22,6 +22,8 @@ xdrive dvdd 0 code bias_en bias_en_n clamp clamp_n
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 save out src
 * Half-code points let each code settle for a point before it is read, because the
 * decoder's floor() gives the solver no derivative and the reading can lag by a point.

@@ -34,6 +34,8 @@ vmid mid 0 {vdd/2}
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 save out xchip.xana.clamp_a
 tran 10n 95u
 meas tran final_low avg v(out) from=45u to=50u

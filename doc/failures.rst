@@ -290,3 +290,19 @@ point did not keep (``out5`` at 3.17 V on sample 7). Fix: a reset and set pulse 
 decides the state, and a 20 mV/us transient ramp finds the trip levels (0.676 V and 0.637 V at
 tt, nominal, against means of 0.674 V and 0.632 V over the 27 valid samples of the sweep). All 30 samples then gave figures at every
 corner (Mismatch).
+
+The whole-circuit benches ran too long for CI
+---------------------------------------------
+
+Seen: the clean-clone CI run of the power-gate commit took 53 minutes. The wake bench at
+ss_cold alone ran 39 minutes on one core, the core's step bench 16 to 20 minutes a corner,
+and the chip bench 26 minutes. Cause: with the extracted core and twelve level shifters the
+whole circuit has 4407 equations, and ngspice's default sparse solver spent most of each run
+factoring them (8.1 s of a 12 s operating point of the offset fixture, 110 s of a 172 s
+chip transient at tt, both on an idle core). Fix: the whole-circuit decks and the two
+command benches ask for KLU, which cut the same operating point to 4 s and the same
+transient to 40 s, with the same figures (offset 5.969 mV in the chip transient, and every
+wake time of the CI run to the last printed digit at tt and ss_cold in 235 s and 249 s).
+The noise bench keeps the sparse solver, because KLU breaks .noise in this ngspice. The
+gate-level supply and ramp benches keep it too, because KLU stopped the ramp transient at
+3 us (see the tries above).
