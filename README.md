@@ -40,39 +40,38 @@ header, and a few always-on cells hold the clamp and every trim line in power-do
 ## Results
 
 Every figure below comes from a run with the drawn input stage's extracted netlist and the
-other blocks from their schematics, unless the row says otherwise. "Tree run" is
-`signoff run -j 5 signoff/anntrim.toml` in the working tree on 2026-12-25, whose bench
-folders are kept under `build/signoff/anntrim/spec/`. Other runs are
-`signoff sim signoff/anntrim.toml BENCH --corner C` with the folder named. Corners are
+other blocks from their schematics, unless the row says otherwise. "CI run" is the
+`.ci/run` of commit 591467b on a clean clone on 2026-12-25, whose bench folders are under
+`build/signoff/anntrim/spec/` of that clone. Corners are
 tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss, 3.0 V, -40 C, dvdd 1.08 V) and ff_hot
 (ff, 3.6 V, 85 C, dvdd 1.32 V), and some rows add temperatures or supplies. What is not
 met or not built yet is in `signoff/pending`.
 
 | Row | Limit | Worst figure (where) | Run | Netlist |
 |---|---|---|---|---|
-| function_typical | -0.3 to 0.3 mV | +0.157 mV with +6 mV injected (code -14), +0.198 mV with -6 mV (code +15), tt | tree run | extracted core |
-| offset_trimmed | -0.3 to 0.3 mV | -0.201 to +0.205 mV over 30 mismatch samples, tt | tree run | extracted core |
-| offset_untrimmed | reported | -0.79 to +0.89 mV, sigma 0.40 mV, 30 samples, tt | tree run | extracted core |
-| trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | tree run | extracted core |
-| trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, every corner | tree run | extracted core |
-| trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | tree run | extracted core |
-| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | tree run | extracted core |
-| phase_margin | at least 55 degrees | 79.2 degrees (ff_hot, -40 C) | tree run | extracted core |
-| output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | tree run | extracted core |
-| noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | tree run | extracted core |
-| wake_time | at most 10 us | 6.36 us (ss_cold); 5.68 us (tt), 5.59 us (ff_hot) | `.ci/run` of the commit before this table's last change (ss_cold); tree run (tt, ff_hot) | extracted core |
-| bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | tree run | no core |
-| supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | tree run | extracted core |
-| supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | tree run | extracted core |
-| ramp_changes | 0 switches | **no figure**: the gate-level transient stops before the count at every corner since the sequencer has its own switched rail (`doc/failures.rst`) | tree run | extracted core |
+| function_typical | -0.3 to 0.3 mV | +0.157 mV with +6 mV injected (code -14), +0.198 mV with -6 mV (code +15), tt | CI run | extracted core |
+| offset_trimmed | -0.3 to 0.3 mV | -0.201 to +0.205 mV over 30 mismatch samples, tt | CI run | extracted core |
+| offset_untrimmed | reported | -0.79 to +0.89 mV, sigma 0.40 mV, 30 samples, tt | CI run | extracted core |
+| trim_step | 0.32 to 0.48 mV | 0.400 (ss_cold) to 0.431 mV (ff_hot) at 27 C, 3.0 and 3.6 V | CI run | extracted core |
+| trim_monotonic | 0 reversals | 0 at -40, 27 and 85 C, every corner | CI run | extracted core |
+| trim_range | at least 9 mV | 10.04 mV (ss_cold, -40 C) | CI run | extracted core |
+| dc_gain | at least 74 dB | 90.6 dB (ff_hot, 85 C; the worst of the three output levels) | CI run | extracted core |
+| phase_margin | at least 55 degrees | 79.2 degrees (ff_hot, -40 C) | CI run | extracted core |
+| output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | CI run | extracted core |
+| noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | CI run | extracted core |
+| wake_time | at most 10 us | 6.36 us (ss_cold); 5.68 us (tt), 5.59 us (ff_hot) | CI run | extracted core |
+| bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | CI run | no core |
+| supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | CI run | extracted core |
+| supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | CI run | extracted core |
+| ramp_changes | 0 switches | **no figure**: the gate-level transient stops before the count at every corner since the sequencer has its own switched rail (`doc/failures.rst`) | CI run | extracted core |
 
 The drawn core alone (`signoff/core.toml`) passes DRC with no violation, matches its
 schematic in LVS (164 devices, 19 ports), carries 732.5 fF of extracted wiring on
 8360 um2, and steps by 0.400 to 0.431 mV between adjacent codes at 27 C (its own
 `signoff run`). Runs outside CI are in `doc/crossings.rst`, `doc/mismatch.rst` and
-`doc/ramps.rst`. The last `.ci/run` on a clean clone took 53 minutes on 8 cores, most of
-it the wake bench at ss_cold (over 30 minutes on one core) followed by the chip bench, and
-ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the core.
+`doc/ramps.rst`. The CI run took 18 minutes on 8 cores, most of it the ramp bench at tt
+(14 minutes on one core before its transient stops), and ended SIGNOFF OPEN for the whole
+circuit and SIGNOFF PASS for the core.
 
 ## Use
 
