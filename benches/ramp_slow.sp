@@ -37,6 +37,8 @@ bmid mid 0 v = v(avdd)/2
 
 .control
 set num_threads=1
+* KLU, because the default sparse solver spends most of the run factoring this netlist
+option klu
 save avdd v(xchip.xana.sl5) v(xchip.xana.sl4) v(xchip.xana.sl3) v(xchip.xana.sl2)
 + v(xchip.xana.sl1) v(xchip.xana.sl0) v(xchip.xana.sr5) v(xchip.xana.sr4) v(xchip.xana.sr3)
 + v(xchip.xana.sr2) v(xchip.xana.sr1) v(xchip.xana.sr0)

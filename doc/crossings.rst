@@ -74,21 +74,15 @@ by
   from ammeters, started at 09:12 UTC.
 
 Each run folder is ``BUILD/BENCH/CROSSING``. The wake rows come from
-``/tmp/me/wake_x/spec/wake/CROSSING``, runs of the wake bench that counts each window
-from the clamp's last release. Those runs simulated the extracted input stage above and
-the bias cell as it stood before the hysteresis switch was moved above its sink (digest
-567942fb174a). The wake bench was rerun on the committed bias cell with
-``python -m anntrim.crossings crossings --build /tmp/xm/wake --cores 1 --bench wake``.
-At ff_hot_low (``/tmp/xm/wake/wake/ff_hot_low``) it gave 5.47 and 5.67 us, the same as
-``/tmp/me/wake_x`` to 0.01 us, with the clamp released in every window. The rerun at
-ss_bcs_cold voided when ngspice had not finished after signoff's 30 minutes
-(``/tmp/xm/wake/wake/ss_bcs_cold``). The run in ``/tmp/me/wake_x`` at that crossing took
-27.5 minutes, so the wake bench sits at its time limit there. The reruns at the other
-three crossings were stopped unfinished.
+``signoff sim -j 5 --out /tmp/me/xwake benches/crossings.toml wake`` at the five
+crossings, run on commit 591467b (committed cells, KLU solver) and started at 12:20 UTC on
+2026-12-25. Each run took about 3 minutes, and the clamp was released in every window.
+Earlier runs with the sparse solver took up to 27.5 minutes at ss_bcs_cold and gave the
+same figures to 0.01 us on the bias cell before its hysteresis switch was moved.
 
 The offset, chip, supply and ramp benches were not run at the crossings. The offset
 bench is a 30-seed mismatch run of the whole amplifier, the chip bench a trim search
-of up to 30 minutes a corner, and the supply and ramp benches simulate the gate-level
+of nine transients a corner, and the supply and ramp benches simulate the gate-level
 sequencer at about 14 CPU seconds a microsecond (the ramp sequence alone is 94 us).
 
 Rows
@@ -97,8 +91,7 @@ Rows
 Worst value over the runs of each crossing. "Where" names the row's own temperature or
 supply where it replaces the crossing's. The Netlist column says "extracted" for the
 runs that contain the extracted input stage and "schematic" for the startup bench,
-which contains two copies of the bias cell and no input stage. "older bias" marks the
-wake runs in ``/tmp/me/wake_x``, made before the hysteresis switch was moved.
+which contains two copies of the bias cell and no input stage.
 
 ========= =========== ============== ======================= =============== ================ ============ ======================
 Bench     Crossing    Row            Limit                   Worst           Where            Result       Netlist
@@ -143,11 +136,11 @@ startup   ss_bcs_cold bias_startup   at most 10 us           1.17 us         cro
 startup   ss_bcs_hot  bias_startup   at most 10 us           1.12 us         crossing         met          schematic
 startup   ff_wcs_hot  bias_startup   at most 10 us           1.63 us         crossing         met          schematic
 startup   ff_wcs_cold bias_startup   at most 10 us           1.57 us         crossing         met          schematic
-wake      ff_hot_low  wake_time      at most 10 us           5.67 us         crossing         met          extracted, older bias
-wake      ss_bcs_cold wake_time      at most 10 us           5.79 us         crossing         met          extracted, older bias
-wake      ss_bcs_hot  wake_time      at most 10 us           5.69 us         crossing         met          extracted, older bias
-wake      ff_wcs_hot  wake_time      at most 10 us           6.03 us         crossing         met          extracted, older bias
-wake      ff_wcs_cold wake_time      at most 10 us           6.32 us         crossing         met          extracted, older bias
+wake      ff_hot_low  wake_time      at most 10 us           5.68 us         crossing         met          extracted
+wake      ss_bcs_cold wake_time      at most 10 us           5.79 us         crossing         met          extracted
+wake      ss_bcs_hot  wake_time      at most 10 us           5.69 us         crossing         met          extracted
+wake      ff_wcs_hot  wake_time      at most 10 us           6.03 us         crossing         met          extracted
+wake      ff_wcs_cold wake_time      at most 10 us           6.32 us         crossing         met          extracted
 ========= =========== ============== ======================= =============== ================ ============ ======================
 
 Every verdict in the table is signoff's own. Every stability run crossed 0 dB once,
@@ -361,14 +354,6 @@ Misses).
 
 Misses
 ------
-
-The wake bench reaches its time limit at ss_bcs_cold
-    The rerun of the wake bench at ss_bcs_cold on the committed bias cell voided after
-    30 minutes with ngspice still running, on a machine shared with other runs. The
-    earlier run at that crossing, which gave 5.79 us, took 27.5 minutes. The row's
-    figure there rests on that earlier run, with the bias cell before the hysteresis
-    switch was moved. The bench needs a shorter transient or a larger time limit
-    (``minutes``) before the row can be repeated at that crossing.
 
 The stage-2 cascode has less than 0.15 V at ff_wcs_hot
     With out at mid-supply plus 0.5 V, the cascode of stage 2 keeps 0.132 V at ff devices,

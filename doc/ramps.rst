@@ -24,10 +24,11 @@ d      5.7 to 6.7 ms    low     avdd down, trims latched by a start at 5.5 ms
 Results
 -------
 
-Runs of the command that ``make ramp-slow`` gives, one corner at a time (``signoff sim
---out /tmp/me/rslow_C benches/ramp_slow.toml ramp_slow --corner C``), with the extracted input stage and the other blocks from their
-schematics. The tt run was made before the bias cell took its PNP detector and before vvdd
-had its decoupling capacitor. The ss_cold run is on the current design.
+One run of the command that ``make ramp-slow`` gives, at both corners (``signoff sim -j 2
+--out /tmp/me/rslow benches/ramp_slow.toml ramp_slow --corner tt,ss_cold``), on the
+current design with the extracted input stage and the other blocks from their schematics.
+An earlier run at tt, made before the bias cell took its PNP detector and before vvdd had
+its decoupling capacitor, gave the same counts.
 
 ======== ====== ====== ====== ====== ===================================
 Corner   a      b      c      d      Trims after each start
@@ -37,8 +38,8 @@ ss_cold  0      0      0      0      driven and then latched as coded
 ======== ====== ====== ====== ====== ===================================
 
 In both runs sl4 read avdd and sr5 0 V at 3.1 ms, once the trims were driven, and sl4
-still read avdd at 5.65 ms, after the start that latched them. Each corner took 35 to 50
-minutes on one core.
+still read avdd at 5.65 ms, after the start that latched them. Each corner took 29 minutes
+on one core with KLU, against 35 to 50 minutes with the default sparse solver.
 
 What is still not simulated: 1 ms ramps of dvdd, where the RTL in d_cosim keeps its state
 while a real sequencer would lose it, and the gate-level sequencer through any 1 ms ramp.
