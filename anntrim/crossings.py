@@ -305,10 +305,9 @@ def judge(cases, requirements):
         entry = {"figure": name, "requirement": text, "least_allowed": least,
                  "greatest_allowed": greatest, "samples": len(cases), "count": len(values),
                  "missing": missing}
-        if values:
-            numbers = [value for value, _, _ in values]
-            entry.update(mean=sum(numbers) / len(numbers), least=min(numbers),
-                         greatest=max(numbers))
+        summary = statistics(cases, [name])[name]
+        entry.update({key: summary[key] for key in ("mean", "least", "greatest")
+                      if key in summary})
         chosen = worst(values, least, greatest) if values else None
         if chosen:
             entry.update(worst=chosen[0], worst_case=chosen[1], worst_position=chosen[2])
