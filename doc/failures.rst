@@ -299,7 +299,8 @@ ss_cold alone ran 39 minutes on one core, the core's step bench 16 to 20 minutes
 and the chip bench 26 minutes. Cause: with the extracted core and twelve level shifters the
 whole circuit has 4407 equations, and ngspice's default sparse solver spent most of each run
 factoring them (8.1 s of a 12 s operating point of the offset fixture, 110 s of a 172 s
-chip transient at tt, both on an idle core). Fix: the whole-circuit decks and the two
+chip transient at tt, both on an idle core, in ngspice reruns of the decks that the CI run
+wrote, extracted core and the rest schematic). Fix: the whole-circuit decks and the two
 command benches ask for KLU, which cut the same operating point to 4 s and the same
 transient to 40 s, with the same figures (offset 5.969 mV in the chip transient, and every
 wake time of the CI run to the last printed digit at tt and ss_cold in 235 s and 249 s).
