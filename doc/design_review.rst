@@ -115,9 +115,9 @@ Cases of the second reading
        ready_n reads not ready, and set and reset are both low in reset, so the
        latches hold. The age counter only shortens or lengthens the wait.
      - ramp bench: dvdd up with en tied to dvdd at its start and in window h (0
-       changes at tt and ff_hot). A test from
-       random flop states needs the logic bench, which is not built; it is on the
-       pending list.
+       changes at tt and ff_hot); the logic bench's reset test, 32 power-ups from
+       random flop states with en low and with en tied high: no unknown output, and
+       no trim line high while ready_n reads not ready.
    * - 5
      - The clamp descriptions conflicted; the vss clamp misses the wake-up limit.
      - The clamp ties the output NMOS gate to a replica diode with the source on;
@@ -168,8 +168,8 @@ of single kit cells), not kept.
      - minor
      - None needed: every flop but the enable age is reset by ready_n, so a random
        age can only lengthen the wait. The claim was dropped from the cell.
-     - ramp bench, dvdd up with en tied to dvdd; the reset test from random flop
-       states waits for the logic bench (pending).
+     - ramp bench, dvdd up with en tied to dvdd; the logic bench's reset test from
+       random flop states with en tied high (the start only lags).
    * - 4
      - The power-down count: 8 always-on cells 23.5 nA, with the pull-downs 28.1 nA,
        header 1.8 nA, trim pins 2.4 nA, level_down 7.8 nA, analog part 31 nA, about
@@ -208,7 +208,7 @@ of single kit cells), not kept.
      - The always-on cells sit outside the synthesised netlist and its timing.
      - minor
      - Said in the cell; the sequencer stays one single-supply netlist.
-     - the stock flow run, which waits (pending).
+     - the stock flow run (flow bench), which times the synthesised netlist only.
    * - 10
      - No simpler route meets the aim: the 19 flops alone leak about 0.4 uA, the kit
        has no high-threshold or long-channel logic cells, an LV header leaks 5 nA and

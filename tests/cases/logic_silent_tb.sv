@@ -1,0 +1,4 @@
+// Bench that finishes without a summary line.
+module logic_silent_tb;
+  initial $finish;
+endmodule

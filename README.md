@@ -94,7 +94,7 @@ best of it and its neighbours. It refuses an untrimmable part and a garbled read
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog,
 Yosys with read_slang, KLayout with its Python module, Python 3 with pytest, and
 `signoff`, the project's sign-off tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed
-off. Until the model, the logic bench and the flow are built, the run
+off. Until the model is built, the run
 ends SIGNOFF OPEN at best, with every open item in `signoff/pending`.
 
 ## Repository
