@@ -58,7 +58,7 @@ signoff: rtl layout
 	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # RUNS OUTSIDE CI
-.PHONY: crossings mismatch thresholds
+.PHONY: crossings mismatch thresholds plots
 
 crossings: rtl layout
 	$(PYTHON) -m anntrim.crossings crossings $(CROSSINGS_ARGS)
@@ -72,6 +72,17 @@ thresholds: rtl layout
 # SLOW SUPPLY RAMPS WITH THE RTL SEQUENCER, OUTSIDE CI
 ramp-slow: rtl
 	signoff sim --out build/ramp_slow benches/ramp_slow.toml ramp_slow --corner tt,ss_cold
+
+# DATASHEET PLOTS, OUTSIDE CI
+# The model bench runs last, so that the other plots are drawn even when it fails.
+plots: rtl layout
+	signoff sim -j 2 --out build/plots/offset benches/plots.toml plot_offset --corner tt --at temp=-40,27,85
+	signoff sim -j 2 --out build/plots/loop benches/plots.toml plot_loop --corner tt
+	signoff sim -j 2 --out build/plots/wake benches/plots.toml plot_wake --corner tt
+	signoff sim -j 2 --out build/plots/noise benches/plots.toml plot_noise --corner tt
+	$(PYTHON) -m anntrim.plots build/plots doc/plots offset loop wake noise layout
+	signoff sim -j 2 --out build/plots/model benches/plots.toml model --corner tt
+	$(PYTHON) -m anntrim.plots build/plots doc/plots yield
 
 clean:
 	rm -rf build

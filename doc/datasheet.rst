@@ -1,0 +1,404 @@
+Anntrim datasheet
+=================
+
+Anntrim is a precision preamplifier IP on IHP SG13G2 for the bridge-sensor readout of
+duty-cycled sensor chips. Its input offset is trimmed at wafer test to within 0.3 mV, and it is
+usable 10 us after enable. It carries the offset trim of the Zener-zap precision op amp to
+this process.
+
+The input stage is a weak-inversion sg13_hv PMOS pair loaded by rppd resistors. A ladder of
+binary-weighted rppd segments at the foot of each load corrects the load ratio, and each
+segment is shorted by an sg13_hv NMOS switch whose gate a level shifter drives to the analog
+rail. A second stage (degenerated PMOS pair, low-voltage cascode mirror, 20 pF Miller
+capacitor on cap_cmim) and a class-A output stage with its clamp follow. A sequencer on the
+logic supply enables the constant-gm bias, drives the trim latches once the bias reports good
+supplies, and then releases the output clamp. Its supply is switched off with ``en`` by a
+thick-oxide PMOS header.
+
+Pins
+----
+
+==================== ============== ========= =====================================================
+Pin                  Domain         Direction Function
+==================== ============== ========= =====================================================
+avdd                 3.0 to 3.6 V   supply    analog supply
+dvdd                 1.08 to 1.32 V supply    logic supply
+vss                  0 V            supply    common ground of both supplies
+inp, inn             avdd           input     sensor input, common mode 1.3 to 1.7 V
+out                  avdd           output    drives 10 pF in parallel with 20 kohm to mid-supply
+en                   dvdd           input     asynchronous enable, high to operate
+clk                  dvdd           input     1 MHz clock for the sequencer
+trim_sign            dvdd           input     sign of the trim code, high for a negative code
+trim[4:0]            dvdd           input     magnitude of the trim code
+==================== ============== ========= =====================================================
+
+The trim word is static. A later revision takes it from a one-time-programmable store.
+
+Operating conditions
+--------------------
+
+========================== =========================================================
+Condition                  Range
+========================== =========================================================
+Analog supply avdd         3.0 to 3.6 V
+Logic supply dvdd          1.08 to 1.32 V
+Temperature                -40 to 85 C
+Input common mode          1.3 to 1.7 V
+Load                       10 pF in parallel with 20 kohm, returned to avdd/2
+Output swing               at least 1 V peak to peak about mid-supply
+Clock                      1 MHz
+========================== =========================================================
+
+Operation
+---------
+
+With ``en`` low every block is off, the output is high-impedance and the load holds it at
+mid-supply. The sequencer's supply is off, and always-on cells hold the clamp and every trim
+line off.
+
+A rising ``en`` enables the bias and the output clamp at once. The clamp ties the output
+NMOS gate to a replica of the output stage, and a switched rppd divider holds ``out`` near
+avdd/2. Once the bias reports good supplies, the sequencer decodes the trim pins and drives
+the level shifters of both ladders. It then counts two clock cycles and releases the clamp.
+The output is within 0.5 mV of its final value 5.7 us after ``en`` at tt and 6.4 us at
+ss_cold (figure below). If the bias reports bad supplies while ``en`` is high, the clamp
+engages again and the trims keep their state.
+
+A code c from -31 to +31 leaves 31 - c units in the left ladder and 31 + c in the right one.
+The input offset rises with the code by about 0.43 mV a step at 27 C. The production trim
+procedure (``anntrim/trim.py``) measures the offset at code 0 and at code 16, takes the slope,
+applies the code nearest to zero offset and keeps the best of it and its two neighbours. It
+refuses a part that the range cannot trim and a garbled reading.
+
+Changes from the Zener-zap original
+-----------------------------------
+
+The trim is that of G. Erdi, "A Precision Trim Technique for Monolithic Analog Circuits",
+section "Offset Voltage Adjustment": a resistor-loaded input pair whose load ratio is set at
+wafer test by binary-weighted segments, each step being kT/q times the segment's share of the
+load. Two parts of it do not carry over to SG13G2.
+
+- Switches in place of Zener diodes. The process has no Zener short, so each rppd segment is
+  shorted by an sg13_hv NMOS switch. A low on-resistance needs the full analog rail on the
+  gate, so level shifters take the sequencer's set and reset up to avdd. Every switch width
+  runs inversely with its segment, so the on-resistance scales each step by the same fraction
+  and does not bend the code. The short is no longer permanent. The code is loaded from the
+  pins at each enable and held by the level shifters. That brings in the sequencer, a defined
+  power-up state for every level shifter, and the requirement that no segment changes state
+  while either supply ramps.
+- A weak-inversion PMOS pair in place of the bipolar pair. The step becomes n kT/q times the
+  segment's share (I/gm is about 43 mV at 27 C). Each code moves one unit of 0.5 % of the load
+  from one side to the other, which gives 0.43 mV. In the bipolar pair the load mismatch and
+  the saturation-current mismatch both give an offset proportional to absolute temperature,
+  so a trim made at one temperature holds at the others. Here the correction is still PTAT,
+  as the steps at -40, 27 and 85 C show below, but the threshold mismatch of the pair that it
+  cancels is not. The trimmed offset therefore drifts, by about the cancelled threshold offset
+  over the trim temperature in kelvin. A threshold offset of 0.9 mV trimmed at 300 K would
+  drift by 3 uV/C. The drift figure comes from the model bench (row drift_trimmed).
+
+The original trims about 1 mV of either sign to within 60 uV in steps of 120 uV (section
+"Precision Operational Amplifier" of the same paper). MOS mismatch is larger, so Anntrim has
+six segments a side, a range of at least 9 mV each way and a trimmed limit of 0.3 mV.
+
+Characteristics
+---------------
+
+Every figure comes from the clean-clone CI run of commit 4328587 on 2026-12-25 (``.ci/run``,
+13:18 to 13:35 UTC), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
+``table.md`` of that clone. The run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS
+for the drawn core alone.
+
+The input stage in these runs is the drawn core's extracted netlist (Magic), and the other
+blocks are their schematics, with junction areas and estimated wire loads. signoff's own table
+says "schematic" for every row because the configuration is of kind models. The Netlist column
+below gives what was simulated.
+
+The corners are tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss devices, wcs passives, 3.0 V,
+-40 C, dvdd 1.08 V) and ff_hot (ff devices, bcs passives, 3.6 V, 85 C, dvdd 1.32 V). Where a
+row names temperatures or supplies, they replace the corner's own, and the corner columns give
+one figure for each, in the order of the Conditions column. The margin is that of the worst
+figure to the nearer bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 11 15 14 14 14 12 8 10
+
+   * - Row
+     - Limit
+     - Conditions
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Run
+     - Netlist
+   * - offset_trimmed (mV)
+     - -0.3 to 0.3
+     - after the production trim, 30 mismatch samples
+     - -0.201 to +0.205
+     - tt only
+     - tt only
+     - 0.095 mV
+     - CI
+     - extracted core
+   * - offset_untrimmed (mV), reported
+     - none
+     - code 0, the same samples
+     - -0.790 to +0.891, sigma 0.40
+     - tt only
+     - tt only
+     - no limit
+     - CI
+     - extracted core
+   * - trim_step (mV)
+     - 0.32 to 0.48
+     - every step, 27 C, 3.0 / 3.6 V
+     - 0.404 to 0.422 / 0.409 to 0.425
+     - 0.400 to 0.418 / 0.406 to 0.422
+     - 0.408 to 0.427 / 0.414 to 0.431
+     - 0.049 mV (ff_hot, 3.6 V)
+     - CI
+     - extracted core
+   * - trim_monotonic (steps)
+     - 0
+     - -40 / 27 / 85 C
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - 0 / 0 / 0
+     - none reversed
+     - CI
+     - extracted core
+   * - trim_range (mV)
+     - at least 9
+     - smaller of the two halves, -40 / 27 / 85 C
+     - 10.19 / 12.95 / 15.43
+     - 10.04 / 12.78 / 15.24
+     - 10.40 / 13.17 / 15.67
+     - 1.04 mV (ss_cold, -40 C)
+     - CI
+     - extracted core
+   * - dc_gain (dB)
+     - at least 74
+     - worst of three output levels, -40 / 85 C
+     - 99.6 / 94.6
+     - 96.8 / 95.0
+     - 101.9 / 90.6
+     - 16.6 dB (ff_hot, 85 C)
+     - CI
+     - extracted core
+   * - phase_margin (deg)
+     - at least 55
+     - follower with the stated load, -40 / 85 C
+     - 80.4 / 80.9
+     - 80.9 / 81.5
+     - 79.2 / 79.7
+     - 24.2 deg (ff_hot, -40 C)
+     - CI
+     - extracted core
+   * - output_swing (V)
+     - at least 1.0
+     - -40 / 85 C
+     - 2.39 / 2.65
+     - 2.15 / 2.39
+     - 2.66 / 2.89
+     - 1.15 V (ss_cold, -40 C)
+     - CI
+     - extracted core
+   * - noise_10k (nV/rtHz), stretch
+     - at most 25
+     - input-referred, from .noise
+     - 16.85
+     - 15.11
+     - 17.79
+     - 7.2 nV/rtHz (ff_hot)
+     - CI
+     - extracted core
+   * - wake_time (us)
+     - at most 10
+     - worst of the three wakes
+     - 5.68
+     - 6.36
+     - 5.59
+     - 3.64 us (ss_cold)
+     - CI
+     - extracted core
+   * - bias_startup (us)
+     - at most 10
+     - from en / after a slow avdd ramp
+     - 1.38 / 0
+     - 1.59 / 0
+     - 1.17 / 0
+     - 8.41 us (ss_cold)
+     - CI
+     - schematic (bias alone)
+   * - supply_enabled (uA)
+     - at most 220
+     - both supplies
+     - 111.3
+     - tt only
+     - tt only
+     - 108.7 uA
+     - CI
+     - extracted core
+   * - supply_powerdown (uA)
+     - at most 0.5
+     - both supplies, 85 C
+     - 0.032
+     - 0.023
+     - 0.072
+     - 0.428 uA (ff_hot)
+     - CI
+     - extracted core
+   * - ramp_changes (switches)
+     - 0
+     - both supply orders, up and down, en low and high
+     - no figure
+     - no figure
+     - no figure
+     - not measured
+     - CI
+     - extracted core
+   * - function_typical (mV)
+     - -0.3 to 0.3
+     - residual after the trim, +6 / -6 mV injected
+     - +0.157 / +0.198
+     - tt only
+     - tt only
+     - 0.102 mV
+     - CI
+     - extracted core
+   * - model_agreement (uV)
+     - -60 to 60
+     - model against the transistors at each of the 63 codes
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - model
+   * - drift_trimmed (uV/C), stretch
+     - at most 15
+     - worst seed, -40 to 85 C
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - model
+   * - logic_bench (checks)
+     - 0
+     - self-checking sequencer bench
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - RTL
+   * - logic_reset (outputs)
+     - 0
+     - outputs unknown after reset
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - RTL
+   * - flow_violations
+     - 0
+     - stock OpenROAD flow
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - routed sequencer
+   * - flow_setup_slack (ns)
+     - at least 0
+     - slow and fast corners, 5 % derate
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - routed sequencer
+   * - flow_hold_slack (ns)
+     - at least 0
+     - slow and fast corners, 5 % derate
+     -
+     - tt only
+     - tt only
+     -
+     - from the next CI run
+     - routed sequencer
+
+Notes on the table:
+
+- ramp_changes has no figure at any corner. The gate-level transient stops with "timestep too
+  small" before the count, because the sequencer sits on its own switched rail. It stands in
+  ``signoff/pending``, with the slow-ramp runs outside CI.
+- The enabled current at ff_hot and 85 C is 149.9 uA, where no limit applies.
+- The core alone (``signoff/core.toml``) passed in the same run: no DRC violation, 164 devices
+  and 19 ports matched in LVS, 732.5 fF of extracted wiring on 8360 um2, and steps of 0.400 to
+  0.431 mV between adjacent codes at 27 C over the three corners.
+
+Curves
+------
+
+The curves come from ``make plots``, which runs the decks of ``benches/plots/`` through
+``benches/plots.toml`` (outside CI) into ``build/plots/NAME`` and draws them with ``python3 -m
+anntrim.plots``. They are all at tt, and every transistor-level curve has the extracted core
+with the other blocks as schematics.
+
+Offset against code at -40, 27 and 85 C, 3.3 V (run ``build/plots/offset``, bench
+plot_offset, tt with ``--at temp=-40,27,85``). The mean step scales with absolute temperature,
+0.329, 0.418 and 0.498 mV.
+
+.. image:: plots/offset_code.png
+   :width: 600
+
+Loop gain and phase of the unity-gain follower with 10 pF and 20 kohm, 27 C (run
+``build/plots/loop``, bench plot_loop, tt). The loop is broken at ``inn`` as in the stability
+bench.
+
+.. image:: plots/loop.png
+   :width: 600
+
+Wake-up from power-down after an enabled period, ``en`` 50 ns after a clock edge, input at
+1.3 V, with the RTL sequencer in d_cosim (run ``build/plots/wake``, bench plot_wake, tt). The
+clamp trace is the level-shifted clamp on the avdd side.
+
+.. image:: plots/wake.png
+   :width: 600
+
+Input-referred noise with the share of each group of devices, code 0, 50 ohm source (run
+``build/plots/noise``, bench plot_noise, tt). The shares at 10 kHz are in the noise note
+(``doc/notes/noise.rst``).
+
+.. image:: plots/noise.png
+   :width: 600
+
+Predicted trim yield over 1000 mismatch seeds, with the untrimmed offset, the offset after the
+production trim and the drift after trim of each seed (run ``build/plots/model``, bench model,
+tt, Verilog-A model). The model bench had not run in CI when this was drawn, so these figures
+are not in the table above.
+
+.. image:: plots/trim_yield.png
+   :width: 600
+
+Layout
+------
+
+The drawn input stage measures 71.1 by 117.5 um. The pair is on the left in its own NWell with
+the tail mirror above it, and the two load ladders with their switch rows are on the right.
+The picture is drawn from ``build/layout/input_stage.gds`` by ``python3 -m anntrim.plots``.
+
+.. image:: plots/input_stage_layout.png
+   :width: 300
+
+Not yet run
+-----------
+
+- The model, the logic bench and the flow were not built at the time of the CI run, so their
+  rows have no figure.
+- The curves were run at tt only.
+- ramp_changes has no figure, as noted above.
