@@ -82,6 +82,7 @@ make layout      # draws the input stage into build/layout/input_stage.gds
 make crossings   # benches at the crossings of the corners, outside CI
 make mismatch    # level-shifter, bias and trim benches over fixed seeds, outside CI
 make ramp-slow   # 1 ms avdd ramps with the RTL sequencer at tt and ss_cold, outside CI
+make plots       # the datasheet's curves into doc/plots from runs under build/plots, outside CI
 ```
 
 `make` builds the sequencer for d_cosim and as a gate-level netlist, then runs the chip
@@ -91,11 +92,13 @@ best of it and its neighbours. It refuses an untrimmable part and a garbled read
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog,
-Yosys with read_slang, KLayout with its Python module, Python 3 with pytest, and
-`signoff`, the project's sign-off tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed
-off. Until the model is built, the run
-ends SIGNOFF OPEN at best, with every open item in `signoff/pending`.
+The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF for the
+Verilog-A model, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), KLayout with its Python
+module, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`, the project's
+sign-off tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
+signed off. While ramp_changes has no figure, the run ends SIGNOFF OPEN at best, with every
+open item in `signoff/pending`.
 
 ## Repository
 
@@ -103,9 +106,11 @@ ends SIGNOFF OPEN at best, with every open item in `signoff/pending`.
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `anntrim.spice` wires them |
 | rtl/ | the sequencer in SystemVerilog |
+| model/ | the Verilog-A model of the amplifier, with static trim bits |
+| flow/ | the sequencer's set-up for the stock OpenROAD flow |
 | layout/ | the klayout.db script that draws the input stage |
-| benches/ | ngspice decks, one a row, block benches under `blocks/`, and the configurations of the runs outside CI |
-| anntrim/ | production trim, its ngspice back end, bench commands, netlist writer |
+| benches/ | ngspice decks, one a row, block benches under `blocks/`, the sequencer's testbenches under `logic/`, the plot decks under `plots/`, and the configurations of the runs outside CI |
+| anntrim/ | production trim, its ngspice back end, bench commands (offset, chip, model, logic, flow), netlist writer, plots |
 | tests/ | pytest suite, and planted faults under `faults/` |
 | signoff/ | configurations (the whole circuit, and the drawn core alone), locked limits and the pending list |
-| doc/ | block notes, design failures, the design-review tables, crossings, mismatch and slow ramps |
+| doc/ | the datasheet with its plots, block notes, design failures, the design-review tables, crossings, mismatch and slow ramps |
