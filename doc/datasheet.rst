@@ -94,7 +94,9 @@ load. Two parts of it do not carry over to SG13G2.
   as the steps at -40, 27 and 85 C show below, but the threshold mismatch of the pair that it
   cancels is not. The trimmed offset therefore drifts, by about the cancelled threshold offset
   over the trim temperature in kelvin. A threshold offset of 0.9 mV trimmed at 300 K would
-  drift by 3 uV/C. The drift figure comes from the model bench (row drift_trimmed).
+  drift by 3 uV/C. Over 1000 model seeds the worst drift after a trim at 27 C is 5.69 uV/C
+  from -40 to 85 C (row drift_trimmed, CI run), on a seed with 1.6 mV untrimmed offset, and
+  1.4 uV/C on the mean seed (``doc/notes/model.rst``).
 
 The original trims about 1 mV of either sign to within 60 uV in steps of 120 uV (section
 "Precision Operational Amplifier" of the same paper). MOS mismatch is larger, so Anntrim has
@@ -103,10 +105,10 @@ six segments a side, a range of at least 9 mV each way and a trimmed limit of 0.
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone CI run of commit 4328587 on 2026-12-25 (``.ci/run``,
-13:18 to 13:35 UTC), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
-``table.md`` of that clone. The run ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS
-for the drawn core alone.
+Every figure comes from the clean-clone CI run of commit 390557d on 2026-12-25 (``.ci/run``,
+14:37 to 14:55 UTC), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
+``table.md`` of that clone. The run ended SIGNOFF OPEN for the whole circuit, with only
+ramp_changes open, and SIGNOFF PASS for the drawn core alone.
 
 The input stage in these runs is the drawn core's extracted netlist (Magic), and the other
 blocks are their schematics, with junction areas and estimated wire loads. signoff's own table
@@ -270,65 +272,65 @@ figure to the nearer bound.
    * - model_agreement (uV)
      - -60 to 60
      - model against the transistors at each of the 63 codes
-     -
+     - -8.0 to +9.9
      - tt only
      - tt only
-     -
-     - from the next CI run
-     - model
+     - 50.1 uV
+     - CI
+     - model against extracted core
    * - drift_trimmed (uV/C), stretch
      - at most 15
-     - worst seed, -40 to 85 C
-     -
+     - worst of 1000 seeds, -40 to 85 C, after a trim at 27 C
+     - 5.69
      - tt only
      - tt only
-     -
-     - from the next CI run
+     - 9.3 uV/C
+     - CI
      - model
    * - logic_bench (checks)
      - 0
-     - self-checking sequencer bench
-     -
-     - tt only
-     - tt only
-     -
-     - from the next CI run
+     - self-checking sequencer bench and reset test, 399,874 checks
+     - 0
+     - no corner
+     - no corner
+     - none failed
+     - CI
      - RTL
    * - logic_reset (outputs)
      - 0
-     - outputs unknown after reset
-     -
-     - tt only
-     - tt only
-     -
-     - from the next CI run
+     - unknown outputs, 32 power-ups from random flop states
+     - 0
+     - no corner
+     - no corner
+     - none unknown
+     - CI
      - RTL
    * - flow_violations
      - 0
-     - stock OpenROAD flow
-     -
-     - tt only
-     - tt only
-     -
-     - from the next CI run
+     - stock OpenROAD flow and its KLayout deck
+     - 0
+     - no corner
+     - no corner
+     - none
+     - CI
      - routed sequencer
    * - flow_setup_slack (ns)
      - at least 0
-     - slow and fast corners, 5 % derate
-     -
-     - tt only
-     - tt only
-     -
-     - from the next CI run
+     - slow / fast Liberty corners, 5 % derate
+     - 796.74 / 798.05
+     - no corner
+     - no corner
+     - 796.74 ns (slow)
+     - CI
      - routed sequencer
    * - flow_hold_slack (ns)
      - at least 0
-     - slow and fast corners, 5 % derate
-     -
-     - tt only
-     - tt only
-     -
-     - from the next CI run
+     - slow / fast Liberty corners, 5 % derate
+     - 0.293 / 0.124
+     - no corner
+     - no corner
+     - 0.124 ns (fast)
+     - CI
      - routed sequencer
 
 Notes on the table:
@@ -365,7 +367,9 @@ bench.
 
 Wake-up from power-down after an enabled period, ``en`` 50 ns after a clock edge, input at
 1.3 V, with the RTL sequencer in d_cosim (run ``build/plots/wake``, bench plot_wake, tt). The
-clamp trace is the level-shifted clamp on the avdd side.
+clamp trace is the level-shifted clamp on the avdd side. While the clamp engages, ``out``
+rises to about 2.2 V for 0.3 us as the bias starts, before the replica takes the output
+device's gate, and then settles to the clamp level. No limit covers this excursion.
 
 .. image:: plots/wake.png
    :width: 600
@@ -378,9 +382,11 @@ Input-referred noise with the share of each group of devices, code 0, 50 ohm sou
    :width: 600
 
 Predicted trim yield over 1000 mismatch seeds, with the untrimmed offset, the offset after the
-production trim and the drift after trim of each seed (run ``build/plots/model``, bench model,
-tt, Verilog-A model). The model bench had not run in CI when this was drawn, so these figures
-are not in the table above.
+production trim and the drift after trim of each seed (bench model, tt, Verilog-A model, drawn
+from ``seeds.csv`` of the CI run above). Every seed trims to within 0.3 mV (-0.212 to +0.220
+mV). The model's untrimmed spread (sigma 0.51 mV) is wider than the 0.40 mV of the
+transistors' 30 samples, because its stage-2 mismatch is an estimate from the kit's figures
+that errs high.
 
 .. image:: plots/trim_yield.png
    :width: 600
@@ -398,7 +404,7 @@ The picture is drawn from ``build/layout/input_stage.gds`` by ``python3 -m anntr
 Not yet run
 -----------
 
-- The model, the logic bench and the flow were not built at the time of the CI run, so their
-  rows have no figure.
-- The curves were run at tt only.
+- The curves were run at tt only, and ``make plots`` is not part of CI.
+- The model bench runs at tt only, as its rows ask, and was not compared with the
+  transistors at the other corners.
 - ramp_changes has no figure, as noted above.

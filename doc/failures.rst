@@ -307,3 +307,26 @@ wake time of the CI run to the last printed digit at tt and ss_cold in 235 s and
 The noise bench keeps the sparse solver, because KLU breaks .noise in this ngspice. The
 gate-level supply and ramp benches keep it too, because KLU stopped the ramp transient at
 3 us (see the tries above).
+
+The stock flow could not meet hold on the enable
+------------------------------------------------
+
+Seen: in the first run of the sequencer through the stock flow (``python3 -m anntrim.flow``,
+hand runs under /tmp), the clock-tree step inserted 101 hold buffers and stopped with
+RSZ-0060. The worst hold slack was -300 ns at the input of the AND gate that gates the clock.
+Cause: the SDC gave en an input delay against the clock, so OpenSTA timed it as a
+clock-gating enable that must hold through the high phase, which an asynchronous enable
+never does. Fix: en, ready_n and the static trim pins are false paths
+(``doc/notes/sequencer_flow.rst`` gives why each release is safe). The next run still
+stopped the same way at -0.88 ns between flops, because a 1 ns clock uncertainty applied
+to hold as well as setup. Fix: the uncertainty applies to setup only, and hold keeps the
+flow's 0.05 ns margin with the 5 % derate; the flow then closed with 0.12 ns of hold slack
+at the fast corner.
+
+Reading the model's seeds by print took minutes
+-----------------------------------------------
+
+Seen: the model bench's first cut printed the outputs of its 63,000 model followers, and
+the first 4,000 took about 2 minutes; a ``.save`` of them all took 61 s on its own. Cause:
+ngspice looks up each vector by name in a long list. Fix: the bench writes the operating
+point as an ASCII raw file and reads it in Python, about 2 s (``doc/notes/model.rst``).

@@ -41,7 +41,7 @@ header, and a few always-on cells hold the clamp and every trim line in power-do
 
 Every figure below comes from a run with the drawn input stage's extracted netlist and the
 other blocks from their schematics, unless the row says otherwise. "CI run" is the
-`.ci/run` of commit 591467b on a clean clone on 2026-12-25, whose bench folders are under
+`.ci/run` of commit 390557d on a clean clone on 2026-12-25, whose bench folders are under
 `build/signoff/anntrim/spec/` of that clone. Corners are
 tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss, 3.0 V, -40 C, dvdd 1.08 V) and ff_hot
 (ff, 3.6 V, 85 C, dvdd 1.32 V), and some rows add temperatures or supplies. What is not
@@ -64,14 +64,26 @@ met or not built yet is in `signoff/pending`.
 | supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | CI run | extracted core |
 | supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | CI run | extracted core |
 | ramp_changes | 0 switches | **no figure**: the gate-level transient stops before the count at every corner since the sequencer has its own switched rail (`doc/failures.rst`) | CI run | extracted core |
+| model_agreement | -60 to 60 uV | -8.0 to +9.9 uV over the 63 codes, tt | CI run | model against the extracted core |
+| drift_trimmed (stretch) | at most 15 uV/C | 5.69 uV/C on the worst of 1000 model seeds, -40 to 85 C after a trim at 27 C (all 1000 seeds trim within 0.3 mV), tt | CI run | model |
+| logic_bench | 0 checks | 0 failures in 399,874 checks (148,920 against the reference model, 250,954 in the reset test) | CI run | RTL in Icarus |
+| logic_reset | 0 outputs | 0 unknown outputs over 32 power-ups from random flop states, en low and en tied high | CI run | RTL in Icarus |
+| flow_violations | 0 | 0 after the stock OpenROAD flow and its KLayout deck, less the die's density rules (`doc/notes/sequencer_flow.rst`) | CI run | routed sequencer |
+| flow_setup_slack | at least 0 ns | 796.74 ns (slow); 798.05 ns (fast), 5 % derate | CI run | routed sequencer |
+| flow_hold_slack | at least 0 ns | 0.124 ns (fast); 0.293 ns (slow), 5 % derate | CI run | routed sequencer |
 
 The drawn core alone (`signoff/core.toml`) passes DRC with no violation, matches its
 schematic in LVS (164 devices, 19 ports), carries 732.5 fF of extracted wiring on
 8360 um2, and steps by 0.400 to 0.431 mV between adjacent codes at 27 C (its own
 `signoff run`). Runs outside CI are in `doc/crossings.rst`, `doc/mismatch.rst` and
-`doc/ramps.rst`. The CI run took 18 minutes on 8 cores, most of it the ramp bench at tt
+`doc/ramps.rst`. The CI run took 17 minutes on 8 cores, most of it the ramp bench at tt
 (14 minutes on one core before its transient stops), and ended SIGNOFF OPEN for the whole
-circuit and SIGNOFF PASS for the core.
+circuit (only ramp_changes open) and SIGNOFF PASS for the core. It planted four faults and
+caught each: a 16-unit segment drawn as an 8-unit one (trim_monotonic, 4 reversals), the
+16-unit segment's switch drawn at the 32-unit one's width (model_agreement, 167.5 uV), the
+clamp count off by one in the sequencer (logic_bench, 538 failures), and in the core's own
+run the schematic twin of the segment slip and a ladder tap drawn one unit slot low (LVS). The datasheet is
+`doc/datasheet.rst`.
 
 ## Use
 
