@@ -328,5 +328,6 @@ Reading the model's seeds by print took minutes
 
 Seen: the model bench's first cut printed the outputs of its 63,000 model followers, and
 the first 4,000 took about 2 minutes; a ``.save`` of them all took 61 s on its own. Cause:
-ngspice looks up each vector by name in a long list. Fix: the bench writes the operating
+the time grows with the number of vectors named to print or save; we did not trace it
+further inside ngspice. Fix: the bench writes the operating
 point as an ASCII raw file and reads it in Python, about 2 s (``doc/notes/model.rst``).
