@@ -396,14 +396,14 @@ def model_deck(header, osdi, cards, followers):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, analysis, keep=True):
-    """Run one deck, write its vectors as ASCII raw and read them back."""
+def simulate(folder, name, text, *commands, keep=True):
+    """Run one deck's commands, write its vectors as ASCII raw and read them back."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     raw = folder / f"{name}.raw"
     with spice.Session(deck, cwd=folder) as session:
         try:
-            session.run(analysis, "set filetype=ascii", f"write {raw}")
+            session.run(*commands, "set filetype=ascii", f"write {raw}")
         finally:
             (folder / f"{name}.log").write_text("".join(session.log))
     vectors = read_raw(raw)
@@ -419,17 +419,9 @@ def follower_offsets(vectors, nodes):
 
 
 def transistor_offsets(folder, header, netlist):
-    deck = folder / "transistors.sp"
-    deck.write_text(benches.follower_deck(header, netlist))
-    raw = folder / "transistors.raw"
-    with spice.Session(deck, cwd=folder) as session:
-        try:
-            # Half-code points let each code settle before it is read, as in the trim bench.
-            session.run("save out src", f"dc vcode {CODES[0]} {CODES[-1]} 0.5",
-                        "set filetype=ascii", f"write {raw}")
-        finally:
-            (folder / "transistors.log").write_text("".join(session.log))
-    vectors = read_raw(raw)
+    # Half-code points let each code settle before it is read, as in the trim bench.
+    vectors = simulate(folder, "transistors", benches.follower_deck(header, netlist),
+                       "save out src", f"dc vcode {CODES[0]} {CODES[-1]} 0.5")
     codes = vector(vectors, "v(v-sweep)")[::2]
     if [round(code, 6) for code in codes] != CODES:
         raise spice.SimulationError("the transistor sweep does not land on the codes")
