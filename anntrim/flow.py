@@ -146,10 +146,11 @@ def flow(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not argv and "SIGNOFF_DIR" not in os.environ:
+    named = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not named:
         print(__doc__, file=sys.stderr)
         return 2
+    folder = Path(named)
     folder.mkdir(parents=True, exist_ok=True)
     try:
         flow(folder.resolve())
