@@ -29,13 +29,13 @@ xld_ld avdd dvdd_lo 0 ready_bias_ld ready_n_ld level_down
 cready_ld ready_n_ld 0 5f
 
 * AVDD ABSENT
-* The bias sees no avdd, and the inner node starts charged to dvdd
+* The bias sees no avdd, and the inner node starts discharged, as ready would leave it
 vaoff avdd_off 0 0
 xbias_off avdd_off dvdd 0 avdd_off avdd_off in_off s2_off out_off ready_bias_off bias
 vmdoff dvdd dvdd_off 0
 xld_off avdd_off dvdd_off 0 ready_bias_off ready_n_off level_down
 cready_off ready_n_off 0 5f
-.ic v(xld_off.sense)={dvdd} v(ready_n_off)=0
+.ic v(xld_off.sense)=0 v(ready_n_off)=0
 
 .control
 set num_threads=1
