@@ -35,7 +35,7 @@ xbias_off avdd_off dvdd 0 avdd_off avdd_off in_off s2_off out_off ready_bias_off
 vmdoff dvdd dvdd_off 0
 xld_off avdd_off dvdd_off 0 ready_bias_off ready_n_off level_down
 cready_off ready_n_off 0 5f
-.ic v(xld_off.sense)=0 v(ready_n_off)=0
+.ic v(xld_off.sense)=0
 
 .control
 set num_threads=1
@@ -50,7 +50,7 @@ meas tran powerdown_na avg i(vmd) from=450u to=500u
 meas tran low_avdd_v min v(ready_n_la) from=2u to=40u
 meas tran low_dvdd_v min v(ready_n_ld) from=2u to=40u
 meas tran absent_v find v(ready_n_off) at=500u
-meas tran recover_t when v(ready_n_off)=0.5 rise=1
+meas tran lost_t when v(ready_n)=0.5 rise=1 from=40u
 meas tran sense_v find v(xld_off.sense) at=500u
 meas tran absent_na avg i(vmdoff) from=450u to=500u
 
@@ -58,7 +58,7 @@ let ready_delay_us = (ready_t - 2u)*1e6
 let ready_ua = ready_ua*1e6
 let powerdown_na = powerdown_na*1e9
 let absent_na = absent_na*1e9
-let recover_us = recover_t*1e6
+let lost_us = (lost_t - 40u)*1e6
 echo "ready_delay_us = $&ready_delay_us"
 echo "ready_n_ready_v = $&ready_v"
 echo "ready_n_powerdown_v = $&powerdown_v"
@@ -66,7 +66,7 @@ echo "ready_n_low_avdd_min_v = $&low_avdd_v"
 echo "ready_n_low_dvdd_min_v = $&low_dvdd_v"
 echo "ready_n_absent_v = $&absent_v"
 echo "sense_absent_v = $&sense_v"
-echo "absent_recover_us = $&recover_us"
+echo "ready_lost_us = $&lost_us"
 echo "dvdd_ready_ua = $&ready_ua"
 echo "dvdd_powerdown_na = $&powerdown_na"
 echo "dvdd_absent_na = $&absent_na"

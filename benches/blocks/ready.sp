@@ -15,6 +15,30 @@ xld_c avdd_off dvdd 0 ready_bias_c ready_n_c level_down
 cready_c ready_n_c 0 5f
 .ic v(xld_d.sense)=0 v(xld_c.sense)={dvdd}
 
+* POWER GATE ON THE DISCHARGED COPY
+* en tied to dvdd and no sequencer: run, which releases the trim-line pull-downs, must stay
+* low. It is ready as the always-on cells see it.
+rent dvdd en_t 50
+rclamp_seq clamp_seq 0 1k
+xpg dvdd 0 en_t ready_n_d clamp_seq vvdd en_seq en_n_t clamp_t clamp_n_t
++ lines lines lines lines lines lines lines lines lines lines lines lines
++ lines lines lines lines lines lines lines lines lines lines lines lines power_gate
+clines lines 0 10f
+
+* AVDD PRESENT
+* The same dvdd ramps with the bias enabled and avdd at vdd: ready must wait for the dvdd
+* detector.
+vaon avdd_on 0 {vdd}
+ven_on en_on_drive 0 {vdd}
+ren_on en_on_drive en_on 10k
+renn_on en_n_on 0 10k
+xbias_p avdd_on dvdd 0 en_on en_n_on in_p s2_p out_p ready_bias_p bias
+xld_p avdd_on dvdd 0 ready_bias_p ready_n_p level_down
+cready_p ready_n_p 0 5f
+xpin_p in_p in_p avdd_on avdd_on sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xps2_p s2_p s2_p avdd_on avdd_on sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpout_p out_p out_p avdd_on avdd_on sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
 * LOGIC SWITCHING LEVEL
 * A kit flop of the sequencer's type toggles on a 2 MHz clock that follows dvdd. The dvdd
 * at its first toggle on the 100 us ramp is the lowest level at which logic acts on ready_n.
@@ -46,7 +70,7 @@ xpout ib_out ib_out avdd avdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=1
 
 .control
 set num_threads=1
-save v(dvdd) v(ready_n_d) v(ready_n_c) v(q) v(half) v(start) v(avdd) v(ready_n) v(half_on)
+save v(dvdd) v(ready_n_d) v(ready_n_c) v(xpg.run) v(ready_n_p) v(q) v(half) v(start) v(avdd) v(ready_n) v(half_on)
 tran 5n 470u 0 10n uic
 let tend = time[length(time)-1]
 if tend < 469.9u
@@ -74,8 +98,21 @@ let bad_d = (v(ready_n_d) lt v(half)) * absent
 let bad_c = (v(ready_n_c) lt v(half)) * absent
 let false_d = mean(bad_d[0,npts-2]*dt)*(npts-1)*1e6
 let false_c = mean(bad_c[0,npts-2]*dt)*(npts-1)*1e6
+let bad_r = (v(xpg.run) gt v(half)) * absent
+let false_r = mean(bad_r[0,npts-2]*dt)*(npts-1)*1e6
 meas tran lowest_d_up min v(ready_n_d) from=4u to=10u
 meas tran lowest_c_up min v(ready_n_c) from=4u to=10u
+
+* DVDD AT READY
+* First ready on each rising dvdd ramp with avdd present, from dvdd at 0.1 V
+meas tran t_s1 when v(start)=0 rise=1
+meas tran t_s2 when v(start)=0 rise=2
+meas tran t_p1 when v(ready_n_p)=v(half) fall=1 from=t_s1
+meas tran t_p2 when v(ready_n_p)=v(half) fall=1 from=t_s2
+meas tran t_p3 when v(ready_n_p)=v(half) fall=1 from=t_start
+meas tran dvdd_p1 find v(dvdd) at=t_p1
+meas tran dvdd_p2 find v(dvdd) at=t_p2
+meas tran dvdd_p3 find v(dvdd) at=t_p3
 
 * READY THRESHOLD
 meas tran t_ready when v(ready_n)=v(half_on) fall=1 from=50u
@@ -86,6 +123,10 @@ meas tran release_avdd find v(avdd) at=t_lost
 echo "logic_level_v = $&logic_v"
 echo "false_ready_us = $&false_d"
 echo "false_ready_us = $&false_c"
+echo "false_ready_us = $&false_r"
+echo "ready_dvdd_v = $&dvdd_p1"
+echo "ready_dvdd_v = $&dvdd_p2"
+echo "ready_dvdd_v = $&dvdd_p3"
 echo "ready_n_full_discharged_v = $&lowest_d_up"
 echo "ready_n_full_charged_v = $&lowest_c_up"
 echo "ready_avdd_rise_v = $&rise_avdd"
