@@ -20,7 +20,8 @@ build/sequencer_pins.vvp: rtl/sequencer.sv benches/sequencer_pins.sv | build
 
 # GATE-LEVEL NETLIST
 build/sequencer.json: rtl/sequencer.sv | build
-	TMPDIR=/tmp yosys -q -l build/yosys.log -p "read_slang $<; synth -top sequencer -flatten; \
+	TMPDIR=/tmp yosys -q -l build/yosys.log -p "read_liberty -lib $(STDCELL_LIB); \
+	  read_slang -D SYNTHESIS $<; synth -top sequencer -flatten; \
 	  dfflibmap -liberty $(STDCELL_LIB); abc -liberty $(STDCELL_LIB); opt_clean; \
 	  stat -liberty $(STDCELL_LIB); write_json $@"
 

@@ -18,7 +18,7 @@ BENCHES = {
     "reset_tb": [LOGIC / "reset_tb.sv", LOGIC / "sequencer_model.sv", RTL],
 }
 SUMMARIES = {
-    "sequencer_tb": ("checks", "failures"),
+    "sequencer_tb": ("checks", "failures", "line_rises", "phases"),
     "reset_tb": ("trials", "checks", "failures", "unknown_outputs"),
 }
 USAGE = "usage: python3 -m anntrim.logic [FOLDER]   (the folder is $SIGNOFF_DIR when set)"
@@ -43,8 +43,10 @@ def read_summary(text, bench):
     if match is None:
         raise LogicError(f"{bench}: garbled summary {found[0]!r}")
     values = dict(zip(names, (int(group) for group in match.groups())))
-    if values["checks"] == 0:
-        raise LogicError(f"{bench}: the summary counts no checks")
+    # A bench whose edge monitor or phase sweep never ran has not checked what it reports.
+    for name in ("checks", "line_rises", "phases"):
+        if name in values and values[name] == 0:
+            raise LogicError(f"{bench}: the summary counts no {name.replace('_', ' ')}")
     return values
 
 
@@ -96,7 +98,8 @@ def run_all(folder, benches=None):
 def report(results):
     sequencer = results["sequencer_tb"]
     reset = results["reset_tb"]
-    print(f"sequencer_tb: {sequencer['checks']} checks, {sequencer['failures']} failed")
+    print(f"sequencer_tb: {sequencer['checks']} checks, {sequencer['failures']} failed, "
+          f"{sequencer['line_rises']} line rises timed, {sequencer['phases']} en phases")
     print(f"reset_tb: {reset['trials']} power-ups, {reset['checks']} checks, "
           f"{reset['failures']} failed, {reset['unknown_outputs']} unknown outputs")
     print(f"failures = {sequencer['failures'] + reset['failures']}")

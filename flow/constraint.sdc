@@ -10,15 +10,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # INPUTS
-# en and ready_n are asynchronous: they reset the flops, gate the clock and gate the trim
-# drive, and ready_n is synchronised before any flop uses it. The trim pins are static
-# while en is high. None of them has a clock to be timed against.
+# en and ready_n have no clock. They only reset the two synchronisers, whose outputs reset
+# every other flop, so those resets are timed as recovery and removal against clk. The trim
+# pins are static while en is high and are sampled once, at each ladder's release edge.
 set async_inputs [get_ports {en ready_n trim_sign trim[*]}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $async_inputs
 set_false_path -from $async_inputs
 
 # OUTPUTS
-# The level shifters latch set and reset without a clock, but every output is held to a
-# fifth of the period so that a late decoder path still shows.
+# Every output is a flop. The level shifters latch set and reset without a clock, so the
+# fifth of the period held here only keeps the output routes short.
 set_output_delay [expr $clk_period * 0.2] -clock clk [all_outputs]
 set_load 0.01 [all_outputs]

@@ -18,7 +18,7 @@ def case(name):
 # SUMMARY READING
 def test_sequencer_summary_with_misses():
     values = logic.read_summary(case("logic_sequencer_misses.log"), "sequencer_tb")
-    assert values == {"checks": 149276, "failures": 474}
+    assert values == {"checks": 278767, "failures": 6433, "line_rises": 26220, "phases": 1000}
 
 
 def test_reset_summary_with_unknown_outputs():
@@ -32,8 +32,9 @@ def test_report_adds_both_benches_failures(capsys):
         "reset_tb": logic.read_summary(case("logic_reset_unknown.log"), "reset_tb"),
     })
     lines = capsys.readouterr().out.splitlines()
-    assert "failures = 2199" in lines
+    assert "failures = 8158" in lines
     assert "unknown_outputs = 84" in lines
+    assert "sequencer_tb: 278767 checks, 6433 failed, 26220 line rises timed, 1000 en phases" in lines
 
 
 @pytest.mark.parametrize("name, bench", [
@@ -41,6 +42,9 @@ def test_report_adds_both_benches_failures(capsys):
     ("logic_sequencer_garbled.log", "sequencer_tb"),
     ("logic_sequencer_twice.log", "sequencer_tb"),
     ("logic_sequencer_no_checks.log", "sequencer_tb"),
+    ("logic_sequencer_no_line_rises.log", "sequencer_tb"),
+    ("logic_sequencer_no_phases.log", "sequencer_tb"),
+    ("logic_sequencer_old_summary.log", "sequencer_tb"),
     ("logic_reset_short.log", "reset_tb"),
     ("logic_reset_unknown.log", "sequencer_tb"),
     ("logic_sequencer_misses.log", "reset_tb"),

@@ -5,7 +5,7 @@ module reset_tb;
 
   localparam time Period = 1000;
   localparam int Trials = 32;
-  localparam int EdgeLimit = 2 + 2048 + 2 + 10;  // longest start, after a late ready
+  localparam int EdgeLimit = 3 + 2048 + 2 + 10;  // longest start, after a late ready
   localparam int Printed = 20;
 
   logic en;
@@ -90,7 +90,10 @@ module reset_tb;
       // The always-on gate holds the clamp while ready_n reads not ready, whatever the
       // request, so the request is judged only once ready.
       Lagging: begin
-        if (lines !== '0) expect_that(lines === model_lines, {when, ", trims ahead of the model"});
+        if (lines[23:12] !== '0)
+          expect_that(lines[23:12] === model_lines[23:12], {when, ", left lines ahead of the model"});
+        if (lines[11:0] !== '0)
+          expect_that(lines[11:0] === model_lines[11:0], {when, ", right lines ahead of the model"});
         if (ready_n === 1'b0 && clamp !== 1'b1)
           expect_that(model_clamp === 1'b0, {when, ", clamp released ahead of the model"});
       end
@@ -115,12 +118,34 @@ module reset_tb;
     return ($unsigned($random(seed)) >> 8) % range;
   endfunction
 
+  // A real flop is held while its reset is low, whatever it powered up with. The pins pass
+  // through X and the synchronisers through 1 around the draw ($deposit takes no X), so
+  // that each reset that reads low afterwards gives its flops the falling edge that stands
+  // for that level.
   task automatic scramble();
+    logic en_level;
+    logic ready_level;
+    en_level = en;
+    ready_level = ready_n;
+    en = 1'bx;
+    ready_n = 1'bx;
+    $deposit(dut.enable_sync, 2'b11);
+    $deposit(dut.run_sync, 2'b11);
+    #0.05;
     $deposit(dut.age, draw(1 << $bits(dut.age)));
-    $deposit(dut.ready_sync, draw(1 << $bits(dut.ready_sync)));
-    $deposit(dut.seen, draw(2));
-    $deposit(dut.late, draw(2));
-    $deposit(dut.count, draw(1 << $bits(dut.count)));
+    $deposit(dut.step, draw(1 << $bits(dut.step)));
+    $deposit(dut.clamp_request, draw(2));
+    $deposit(dut.left_lines, draw(1 << 12));
+    $deposit(dut.right_lines, draw(1 << 12));
+    $deposit(dut.step_gate.latched, draw(2));
+    $deposit(dut.left_gate.latched, draw(2));
+    $deposit(dut.right_gate.latched, draw(2));
+    #0.05;
+    $deposit(dut.enable_sync, draw(4));
+    $deposit(dut.run_sync, draw(4));
+    #0.1;
+    en = en_level;
+    ready_n = ready_level;
     #0.2;
     sample("flops scrambled");
   endtask
@@ -182,7 +207,7 @@ module reset_tb;
     cycles(2);
   endtask
 
-  // With en low the gated clock stops, so the flops keep what they powered up with.
+  // With en low the flops power up in any state and must be cleared before any line shows.
   task automatic held_in_power_down(bit ready_level);
     phase = $sformatf("en low, ready_n %b, flops unreset", ready_level);
     mode = LinesOnly;

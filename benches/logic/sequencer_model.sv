@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module sequencer_model #(
-    parameter int ClampCount = 2,
-    parameter int AgeLimit = 7,
-    parameter int RampHold = 2048
+    parameter int AgeLimit = 3,
+    parameter int RampHold = 2048,
+    parameter int ClampCount = 1
 ) (
     input  logic       en,
     input  logic       clk,
@@ -18,42 +18,25 @@ module sequencer_model #(
     output logic [5:0] rrst
 );
 
-  localparam int SyncEdges = 2;  // ready_n is synchronised by two flops
-  localparam int LastEdge = SyncEdges + RampHold + ClampCount;
+  localparam int SyncEdges = 2;  // en and run each pass two flops
+  localparam int LastEdge = SyncEdges + 1 + RampHold + 1 + ClampCount;
 
-  int enabled_edges;  // clock edges since en rose, up to AgeLimit
-  int ready_edges;  // clock edges since ready_n fell with en high
-  bit late_start;  // ready came once en had been high for AgeLimit edges
+  int enabled_edges;  // edges since en rose, up to SyncEdges + AgeLimit
+  int running_edges;  // edges since en and ready both held, up to LastEdge
+  bit late_start;  // the first edge after the synchronised ready found the age at AgeLimit
+  logic [5:0] left_kept;  // segments kept in each ladder, taken when its lines are released
+  logic [5:0] right_kept;
 
   // CLEARS
-  // en low clears everything and ready_n high everything but the enable age, at once and
+  // en low clears everything, and ready_n high everything but the enable age, at once and
   // whatever the clock does.
   always @(en, ready_n) begin
-    if (en !== 1'b1) begin
-      enabled_edges = 0;
-      ready_edges = 0;
-      late_start = 0;
-    end else if (ready_n !== 1'b0) begin
-      ready_edges = 0;
+    if (en !== 1'b1) enabled_edges = 0;
+    if (en !== 1'b1 || ready_n !== 1'b0) begin
+      running_edges = 0;
       late_start = 0;
     end
   end
-
-  // CLOCK EDGES
-  task automatic advance();
-    if (en !== 1'b1) return;
-    if (enabled_edges < AgeLimit) enabled_edges++;
-    if (ready_n === 1'b0 && ready_edges < LastEdge) begin
-      ready_edges++;
-      if (ready_edges == SyncEdges) late_start = (enabled_edges >= AgeLimit);
-    end
-  endtask
-
-  always @(posedge clk) advance();
-
-  // The clock is gated by a plain AND, so an en that rises while clk is high clocks the
-  // sequencer at once, as if en had come just before that clock edge.
-  always @(posedge en) if (clk === 1'b1) advance();
 
   // DECODER
   function automatic logic [5:0] kept_segments(int units);
@@ -70,29 +53,55 @@ module sequencer_model #(
     return kept;
   endfunction
 
+  function automatic int code_now();
+    return trim_sign ? -int'(trim) : int'(trim);
+  endfunction
+
+  // RELEASE EDGES
+  // Counted in edges since en and ready both held: the synchronised ready comes at edge 2,
+  // the left ladder follows at edge 3 (RampHold later after a late ready), the right ladder
+  // one edge after the left and the clamp ClampCount edges after the right.
+  int left_at;
+
+  always_comb left_at = SyncEdges + 1 + (late_start ? RampHold : 0);
+
+  // CLOCK EDGES
+  // The age is the number of edges since the synchronised en, held at AgeLimit.
+  always @(posedge clk) begin
+    int age;
+    if (en === 1'b1) begin
+      age = enabled_edges - SyncEdges;
+      if (age < 0) age = 0;
+      if (age > AgeLimit) age = AgeLimit;
+      if (enabled_edges < SyncEdges + AgeLimit) enabled_edges++;
+
+      if (ready_n === 1'b0 && running_edges < LastEdge) begin
+        running_edges++;
+        if (running_edges == SyncEdges + 1) late_start = age >= AgeLimit;
+        if (running_edges == SyncEdges + 1 + (late_start ? RampHold : 0))
+          left_kept = kept_segments(31 - code_now());
+        if (running_edges == SyncEdges + 2 + (late_start ? RampHold : 0))
+          right_kept = kept_segments(31 + code_now());
+      end
+    end
+  end
+
   // OUTPUTS
-  int code;
-  int wait_edges;
-  bit trims_on;
+  // A switch is on, and its set line driven, where its segment is out of the ladder.
+  bit left_on;
+  bit right_on;
   bit released;
-  logic [5:0] left_kept;
-  logic [5:0] right_kept;
 
-  always @* begin
-    code = trim_sign ? -int'(trim) : int'(trim);
-    left_kept = kept_segments(31 - code);
-    right_kept = kept_segments(31 + code);
+  always_comb begin
+    left_on = running_edges >= left_at;
+    right_on = running_edges >= left_at + 1;
+    released = running_edges >= left_at + 1 + ClampCount;
 
-    wait_edges = SyncEdges + (late_start ? RampHold : 0);
-    trims_on = en === 1'b1 && ready_n === 1'b0 && ready_edges >= wait_edges;
-    released = ready_edges >= wait_edges + ClampCount;
-
-    // A switch is on, and its set line driven, where its segment is out of the ladder.
     clamp = !released;
-    lset = trims_on ? ~left_kept : '0;
-    lrst = trims_on ? left_kept : '0;
-    rset = trims_on ? ~right_kept : '0;
-    rrst = trims_on ? right_kept : '0;
+    lset = left_on ? ~left_kept : '0;
+    lrst = left_on ? left_kept : '0;
+    rset = right_on ? ~right_kept : '0;
+    rrst = right_on ? right_kept : '0;
   end
 
 endmodule

@@ -4,12 +4,13 @@
 module sequencer_tb;
 
   localparam time Period = 1000;  // 1 MHz bench clock
-  localparam int ClampCount = 2;
-  localparam int AgeLimit = 7;
+  localparam int AgeLimit = 3;
   localparam int RampHold = 2048;
-  localparam int SyncEdges = 2;
-  localparam int EdgeLimit = SyncEdges + RampHold + ClampCount + 10;
-  localparam int Printed = 20;  // mismatches printed in full
+  localparam int ClampCount = 1;
+  localparam int ReleaseEdge = 3;  // edges from en and ready both held to the left ladder
+  localparam int EdgeLimit = ReleaseEdge + RampHold + 1 + ClampCount + 10;
+  localparam int Phases = 1000;  // en placed at every nanosecond of the period
+  localparam int Printed = 20;  // misses printed in full
 
   logic en;
   logic clk;
@@ -35,6 +36,8 @@ module sequencer_tb;
 
   int checks;
   int failures;
+  int line_rises;
+  int phases_run;
   bit checking;
   string phase = "start";
 
@@ -93,6 +96,28 @@ module sequencer_tb;
     if (checking) compare("input change");
   end
 
+  // LINE EDGES
+  // A line may leave 0 only at a rising clock edge. Falls are the reset's and may come at
+  // any time.
+  realtime last_edge = -1.0;
+  logic [23:0] lines_before = '0;
+
+  always @(posedge clk) last_edge = $realtime;
+
+  always @(lset, lrst, rset, rrst) begin
+    logic [23:0] lines;
+    lines = {lset, lrst, rset, rrst};
+    for (int k = 0; k < 24; k++) begin
+      if (checking && lines[k] !== 1'b0 && lines[k] !== lines_before[k]) begin
+        line_rises++;
+        expect_that($realtime == last_edge,
+                    $sformatf("line %0d left 0 at %0.3f ns, not at a rising clock edge", k,
+                              $realtime));
+      end
+    end
+    lines_before = lines;
+  end
+
   // TIMING
   // The stimulus moves at 600 ns after a rising edge, in the low phase, unless a test
   // places it next to an edge.
@@ -128,39 +153,45 @@ module sequencer_tb;
     cycles(count);
   endtask
 
-  // Counts rising edges from here to the first driven trim word and to the clamp release, so
-  // a start placed just before an edge has had one edge already.
-  task automatic measure_release(int trims_expected, int clamp_expected);
+  // Counts rising edges from here to the left ladder's lines, the right ladder's and the clamp
+  // release, so a start placed just before an edge has had one edge already.
+  task automatic measure_release(int left_expected);
     int edge_count;
-    int trims_at;
+    int left_at;
+    int right_at;
     int clamp_at;
     edge_count = 0;
-    trims_at = -1;
+    left_at = -1;
+    right_at = -1;
     clamp_at = -1;
     while (clamp_at < 0 && edge_count < EdgeLimit) begin
       @(posedge clk);
       edge_count++;
       #(Period * 3 / 10);
-      if (trims_at < 0 && (lset | lrst) !== '0) trims_at = edge_count;
+      if (left_at < 0 && (lset | lrst) !== '0) left_at = edge_count;
+      if (right_at < 0 && (rset | rrst) !== '0) right_at = edge_count;
       if (clamp === 1'b0) clamp_at = edge_count;
     end
-    expect_that(trims_at == trims_expected,
-                $sformatf("trims driven at edge %0d, not %0d", trims_at, trims_expected));
-    expect_that(clamp_at == clamp_expected,
-                $sformatf("clamp released at edge %0d, not %0d", clamp_at, clamp_expected));
+    expect_that(left_at == left_expected,
+                $sformatf("left lines driven at edge %0d, not %0d", left_at, left_expected));
+    expect_that(right_at == left_expected + 1,
+                $sformatf("right lines driven at edge %0d, not %0d", right_at, left_expected + 1));
+    expect_that(clamp_at == left_expected + 1 + ClampCount,
+                $sformatf("clamp released at edge %0d, not %0d", clamp_at,
+                          left_expected + 1 + ClampCount));
     #(Period * 3 / 10);
   endtask
 
-  function automatic int wait_for(bit late);
-    return SyncEdges + (late ? RampHold : 0);
+  function automatic int left_edge(bit late);
+    return ReleaseEdge + (late ? RampHold : 0);
   endfunction
 
-  // A normal start: ready_n low before en, trims two edges after en.
+  // A normal start: ready_n low before en.
   task automatic start_normal(int code);
     set_code(code);
     ready_n = 1'b0;
     en = 1'b1;
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
   endtask
 
   // DECODED WORDS
@@ -178,9 +209,9 @@ module sequencer_tb;
     for (int sign = 0; sign < 2; sign++) begin
       for (int magnitude = 0; magnitude < 32; magnitude++) begin
         int code;
-        int lead;  // edges from en to ready_n
+        int lead;  // edges from en to ready_n, all under AgeLimit
         code = sign ? -magnitude : magnitude;
-        lead = magnitude % 4;
+        lead = magnitude % AgeLimit;
         trim_sign = 1'(sign);
         trim = 5'(magnitude);
         if (lead == 0) ready_n = 1'b0;
@@ -189,7 +220,7 @@ module sequencer_tb;
           cycles(lead);
           ready_n = 1'b0;
         end
-        measure_release(SyncEdges, SyncEdges + ClampCount);
+        measure_release(ReleaseEdge);
         check_words(code);
         if (magnitude == 0 && sign == 0) plus_zero = {lset, lrst, rset, rrst};
         if (magnitude == 0 && sign == 1)
@@ -198,17 +229,31 @@ module sequencer_tb;
       end
     end
 
+    // The lines keep the code that they were released with.
     phase = "codes while running";
-    start_normal(0);
+    start_normal(5);
     for (int code = -31; code <= 31; code++) begin
       set_code(code);
       cycles(1);
-      check_words(code);
+      check_words(5);
     end
-    trim_sign = 1'b1;
-    trim = 5'd0;
-    cycles(1);
-    check_words(0);
+    power_down(2);
+    ready_n = 1'b0;
+    en = 1'b1;
+    measure_release(ReleaseEdge);
+    check_words(31);
+    power_down(2);
+
+    phase = "code moves between the ladders";
+    set_code(-12);
+    ready_n = 1'b0;
+    en = 1'b1;
+    cycles(ReleaseEdge);
+    set_code(20);
+    cycles(2);
+    expect_that(units(lrst) == 31 + 12 && units(rrst) == 31 + 20,
+                $sformatf("ladders keep %0d and %0d units, not 43 and 51", units(lrst),
+                          units(rrst)));
     power_down(2);
   endtask
 
@@ -220,32 +265,31 @@ module sequencer_tb;
     to_before_edge();
     en = 1'b1;
     #2;
-    measure_release(SyncEdges - 1, SyncEdges - 1 + ClampCount);
+    measure_release(ReleaseEdge - 1);
     power_down(2);
 
-    // The clock gate is a plain AND, so en rising in the high phase clocks the sequencer at
-    // once, and this start is as early as the one before.
+    // en rising in the high phase is first seen at the next edge.
     phase = "en rises just after an edge";
     set_code(23);
     ready_n = 1'b0;
     to_after_edge();
     en = 1'b1;
     #(Period / 2);
-    measure_release(SyncEdges - 1, SyncEdges - 1 + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "en falls just before an edge";
     to_before_edge();
     en = 1'b0;
     cycles(3);
     en = 1'b1;
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "en falls just after an edge";
     to_after_edge();
     en = 1'b0;
     cycles(3);
     en = 1'b1;
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "en low pulse in the high phase";
     to_after_edge();
@@ -253,7 +297,7 @@ module sequencer_tb;
     #(Period * 4 / 10);
     en = 1'b1;
     #(Period / 2);
-    measure_release(SyncEdges - 1, SyncEdges - 1 + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "en low pulse across an edge";
     to_before_edge();
@@ -261,31 +305,68 @@ module sequencer_tb;
     #2;
     en = 1'b1;
     #(Period / 2);
-    measure_release(SyncEdges - 1, SyncEdges - 1 + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "en low pulse in the low phase";
     to_low_phase();
     en = 1'b0;
     #(Period / 5);
     en = 1'b1;
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
+    power_down(2);
+  endtask
+
+  // EN AT EVERY PHASE OF THE CLOCK
+  // en rises at each nanosecond of the period, half a nanosecond off the grid so that it
+  // never meets an edge, with ready_n already low or falling 1.0 or 1.6 us later as the bias
+  // reports at the corners. Every start must be normal and exactly on time. A low pulse at
+  // the same phase then clears the lines at once and restarts the count from its end.
+  task automatic test_enable_phases();
+    realtime offset;
+    int kind;
+    phase = "en at every phase";
+    for (int step = 0; step < Phases; step++) begin
+      offset = step + 0.5;
+      kind = step % 3;
+      power_down(2);
+      set_code(step % 63 - 31);
+
+      if (kind == 0) ready_n = 1'b0;
+      @(posedge clk);
+      #(offset);
+      en = 1'b1;
+      if (kind > 0) begin
+        #(kind == 1 ? 1000.0 : 1600.0);
+        ready_n = 1'b0;
+      end
+      measure_release(ReleaseEdge);
+      check_words(step % 63 - 31);
+
+      @(posedge clk);
+      #(offset);
+      en = 1'b0;
+      #(1 + (step % 7) * 100);
+      expect_that({lset, lrst, rset, rrst} === '0 && clamp === 1'b1,
+                  "lines or clamp request held through en low");
+      en = 1'b1;
+      measure_release(ReleaseEdge);
+      phases_run++;
+    end
     power_down(2);
   endtask
 
   // READY EARLY, LATE AND DROPPING
   task automatic test_ready();
-    // ready_n falls lead edges after en, so the synchronised ready comes at edge
-    // lead + SyncEdges, late once that reaches AgeLimit.
-    for (int lead = 0; lead <= 9; lead++) begin
+    // ready_n falls lead edges after en, late from AgeLimit on.
+    for (int lead = 0; lead <= AgeLimit + 2; lead++) begin
       bit late;
-      if (lead > 6 && lead != 9) continue;
-      late = lead + SyncEdges >= AgeLimit;
+      late = lead >= AgeLimit;
       phase = $sformatf("ready_n %0d edges after en", lead);
       set_code(lead - 4);
       en = 1'b1;
       cycles(lead);
       ready_n = 1'b0;
-      measure_release(wait_for(late), wait_for(late) + ClampCount);
+      measure_release(left_edge(late));
       check_words(lead - 4);
       power_down(2);
     end
@@ -297,7 +378,7 @@ module sequencer_tb;
     to_before_edge();
     ready_n = 1'b0;
     #2;
-    measure_release(SyncEdges - 1, SyncEdges - 1 + ClampCount);
+    measure_release(ReleaseEdge - 1);
     power_down(2);
 
     phase = "ready_n falls just after an edge";
@@ -307,14 +388,14 @@ module sequencer_tb;
     to_after_edge();
     ready_n = 1'b0;
     #(Period / 2);
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
 
     phase = "ready_n rises after the release";
     cycles(2);
     ready_n = 1'b1;
     cycles(3);
     ready_n = 1'b0;
-    measure_release(wait_for(1), wait_for(1) + ClampCount);
+    measure_release(left_edge(1));
     check_words(-9);
 
     phase = "ready_n rises just before an edge";
@@ -322,44 +403,43 @@ module sequencer_tb;
     ready_n = 1'b1;
     cycles(2);
     ready_n = 1'b0;
-    measure_release(wait_for(1), wait_for(1) + ClampCount);
+    measure_release(left_edge(1));
     power_down(2);
 
-    // The new ready comes five edges after en, so it still counts as a normal start.
-    phase = "ready_n rises in the clamp count";
+    // The new ready comes two edges after en, so it still counts as a normal start.
+    phase = "ready_n glitch before the release";
     set_code(30);
     ready_n = 1'b0;
     en = 1'b1;
-    cycles(SyncEdges);
-    ready_n = 1'b1;
     cycles(1);
+    ready_n = 1'b1;
+    #(Period / 10);
     ready_n = 1'b0;
-    measure_release(wait_for(0), wait_for(0) + ClampCount);
+    measure_release(ReleaseEdge);
     check_words(30);
 
-    phase = "ready_n rises in the clamp count, late";
-    cycles(AgeLimit);
-    ready_n = 1'b1;
-    cycles(1);
-    ready_n = 1'b0;
-    cycles(wait_for(1));
-    expect_that((lset | lrst) !== '0 && clamp === 1'b1, "not in the clamp count");
-    ready_n = 1'b1;
-    cycles(1);
-    ready_n = 1'b0;
-    measure_release(wait_for(1), wait_for(1) + ClampCount);
+    phase = "ready_n rises between the ladders";
     power_down(2);
+    set_code(-3);
+    ready_n = 1'b0;
+    en = 1'b1;
+    cycles(ReleaseEdge);
+    expect_that((lset | lrst) !== '0 && (rset | rrst) === '0, "not between the ladders");
+    ready_n = 1'b1;
+    cycles(1);
+    ready_n = 1'b0;
+    measure_release(left_edge(1));
+    check_words(-3);
 
     phase = "ready_n rises in the ramp hold";
-    set_code(-30);
-    en = 1'b1;
-    cycles(AgeLimit + 1);
-    ready_n = 1'b0;
-    cycles(SyncEdges + 100);
     ready_n = 1'b1;
     cycles(1);
     ready_n = 1'b0;
-    measure_release(wait_for(1), wait_for(1) + ClampCount);
+    cycles(ReleaseEdge + 100);
+    ready_n = 1'b1;
+    cycles(1);
+    ready_n = 1'b0;
+    measure_release(left_edge(1));
 
     phase = "ready_n glitch in the low phase";
     to_low_phase();
@@ -389,7 +469,7 @@ module sequencer_tb;
     ready_n = 1'b0;
     cycles(3);
     en = 1'b1;
-    measure_release(SyncEdges, SyncEdges + ClampCount);
+    measure_release(ReleaseEdge);
     check_words(-31);
     power_down(3);
   endtask
@@ -431,12 +511,14 @@ module sequencer_tb;
 
     test_codes();
     test_enable_edges();
+    test_enable_phases();
     test_ready();
     test_power_down();
     test_random(4000);
 
     checking = 1'b0;
-    $display("sequencer_tb: checks = %0d failures = %0d", checks, failures);
+    $display("sequencer_tb: checks = %0d failures = %0d line_rises = %0d phases = %0d", checks,
+             failures, line_rises, phases_run);
     $finish;
   end
 

@@ -24,21 +24,25 @@ Set-up
 Constraints
 -----------
 
-en, ready_n, trim_sign and trim[4:0] are false paths. en and ready_n have no clock. They
-reset the flops asynchronously, en gates the clock and both gate the trim drive. The trim
-pins are static while en is high. With en given an input delay against the clock, the AND
-gate that gates the clock produced a clock-gating hold check of -300 ns, which no
-buffering can meet, because en is not meant to be synchronous.
+en, ready_n, trim_sign and trim[4:0] are false paths. en and ready_n have no clock, and
+they reach only the asynchronous resets of the two reset synchronisers (en directly, and
+run, which is en and not ready_n). The trim pins are static while en is high and are
+sampled once by each ladder's line flops. Every other flop takes its reset from a
+synchroniser output, which falls at once and rises just after a clock edge, so OpenSTA
+times those resets as recovery and removal checks against clk like any other path
+between flops.
 
-Where an asynchronous release meets a clock edge, the design takes care of it rather than
-the timing. A ready_n that falls near an edge is caught by the two-flop synchroniser. An
-en that rises while the clock is high gives the age flops an edge as their reset releases,
-so the enable age can be one count off, which moves the late-ready decision by one cycle
-of the seven. Neither is timed, and neither can move a trim switch while ready_n reads
-not ready.
+A pin that moves next to an edge can only leave the first flop of a synchroniser
+metastable, and the second flop gives it a full period to resolve. The result is one
+edge more or less in the enable age or in the start of the release, which the age rule
+of ``doc/notes/sequencer.rst`` allows for.
 
-Every output is held to a fifth of the period (200 ns) against the clock, although the
-level shifters latch set and reset without one, so that a slow decoder path would show.
+The three clock gates are the kit's sg13g2_lgcp_1, instantiated in the RTL, so the flow
+builds the clock tree through them and checks their enables against clk. The platform
+lists the cell as do-not-use, which only keeps the resizer from adding one.
+
+Every output is held to a fifth of the period (200 ns) against the clock. The level
+shifters latch set and reset without a clock, so this only keeps the output routes short.
 
 DRC markers left out
 --------------------
@@ -47,16 +51,16 @@ The platform's KLayout deck also carries the die's global density rules: AFil.g/
 AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d. On a
 125 um block they always fire, because the Activ and GatPoly fill and the density over an
 800 um window belong to the chip. They are not counted in ``flow.violations``. The bench
-prints their markers apart as ``chip_density_markers`` (13 with the flow's metal fill; 15
-without it, when TM1.c/d and TM2.c/d fire too). Every other marker of the deck counts, as do
+prints their markers apart as ``chip_density_markers`` (12 in the run below with the flow's
+metal fill; 15 without fill in an earlier version, when TM1.c/d and TM2.c/d fire too). Every other marker of the deck counts, as do
 the detailed router's DRC errors, the antenna violations and the max slew, capacitance and
 fanout violations of the finished design.
 
 Results
 -------
 
-From ``signoff sim -j 1 --out /tmp/flow/sig signoff/anntrim.toml flow --corner tt`` on the
-routed sequencer, about 2 minutes on one core:
+From ``python3 -m anntrim.flow /tmp/seq/flow`` (the command of the ``flow`` bench, one
+thread) on the routed sequencer, about 4 minutes on one core:
 
 .. list-table::
    :header-rows: 1
@@ -66,11 +70,11 @@ routed sequencer, about 2 minutes on one core:
      - Fast
      - Row
    * - worst setup slack
-     - 796.74 ns
-     - 798.05 ns
+     - 797.76 ns
+     - 798.47 ns
      - flow_setup_slack, at least 0
    * - worst hold slack
-     - 0.29 ns
+     - 0.27 ns
      - 0.12 ns
      - flow_hold_slack, at least 0
    * - violations
@@ -78,6 +82,7 @@ routed sequencer, about 2 minutes on one core:
      -
      - flow_violations, at most 0
 
-The routed block has 168 cells (19 flops, 39 hold buffers, 5 clock buffers) on 7804 um2 of
-core in a 15695 um2 die. The setup slack is large because the only timed paths are
-between flops and to the outputs at 1 MHz.
+The routed block has 182 cells (43 flops, 3 clock gates, 39 hold buffers, 18 clock buffers
+and 2 clock inverters) on 11482 um2 of core in a 20794 um2 die. The setup slack is large
+because the only timed paths are between flops, through the clock gates' enables and to
+the outputs at 1 MHz.
