@@ -100,8 +100,8 @@ late for certain when d is above 3 us.
 - With ``en`` tied to dvdd, a dvdd ramp must either be late or release after it ends.
 
 The table works that case through at ff_hot, where ``ready_n`` falls earliest in the
-ramp. The ramp goes from 0 to 1.32 V in the time T. The enable age counts from dvdd 0.2 V,
-and ``ready_n`` falls at the later of dvdd 0.909 V (the bias note's dvdd threshold at
+ramp. The ramp goes from 0 to 1.32 V in the time T. The enable age counts from dvdd 0.2 V
+(an estimate of where the kit's flops first see ``en`` at ff and 85 C), and ``ready_n`` falls at the later of dvdd 0.909 V (the bias note's dvdd threshold at
 ff_hot) and 1.17 us after the bias enable shifter sets at 0.6 V. A normal start releases
 the left ladder 2 us after ``ready_n`` at the earliest.
 
@@ -125,10 +125,24 @@ start normally and release before the end (7 us ramp, release at 6.82 us). The s
 working at tt (dvdd threshold 0.933 V, 1.38 us) and ss_cold (0.968 V, 1.59 us) leaves no
 early release for AgeLimit 2 to 4, because ``ready_n`` falls later in the ramp there.
 
-The rule rests on the enable age counting from early in the ramp. At ff_hot it holds as
-long as the flops count from dvdd 0.30 V or lower (0.54 V at tt, 0.81 V at ss_cold). The
-0.2 V used above is an estimate of where the kit's flops first respond at ff and 85 C.
-A gate-level run through such a ramp is under "Checks not made".
+The rule rests on the enable age counting from early in the ramp. At ff_hot it holds at
+every clock phase as long as the flops count from dvdd 0.30 V or lower (0.54 V at tt,
+0.81 V at ss_cold). If they only count from 0.35 V, ramps of 6.5 to 7.0 us at ff_hot can
+start normally at some phases and release the left ladder just before dvdd reaches its
+final value.
+
+Two one-off ngspice runs (not kept) took the power gate and the gate-level sequencer as
+kit transistors through such ramps at ff and 85 C, with ``en`` and the clock following
+dvdd through 50 ohm and ``ready_n`` falling at the time the table gives:
+
+- 7 us ramp, ``ready_n`` at 4.82 us: the age had counted to 3 by 4.3 us, the run
+  synchroniser released at 6.3 us, and the start was late (no line driven by 12 us).
+- 5 us ramp, ``ready_n`` at 3.44 us: the first edge to see ``en`` was at 1.3 us (dvdd
+  0.34 V), the age reached 3 at 5.3 us, and the start was late as well (no line driven by
+  10 us), where the table allows either outcome.
+
+Each run took about 150 CPU s. They do not sweep the clock phase, so the 6.5 to 7.0 us
+window above is not closed by simulation.
 
 Ports
 -----
@@ -188,7 +202,8 @@ synthesised cells                 119 (43 flops, 3 clock gates)                `
 supply_enabled                    110.57 uA, tt                                supply
 supply_powerdown                  0.0342 uA, tt at 85 C                        supply
 supply CPU time                   1115 s for both runs, 28 us each             supply
-wake_time                         see below                                    wake
+wake_time                         6.55 to 6.68 us (tt), 6.67 to 7.37 us        wake
+                                  (ss_cold)
 ================================= ============================================ ====================
 
 The logic figures come from ``python3 -m anntrim.logic /tmp/seq/logic``, and the fault
@@ -197,7 +212,13 @@ from the same command on a copy of the tree with
 ``signoff sim signoff/anntrim.toml supply --corner tt --out /tmp/seq/supply`` with the
 gate-level sequencer as kit transistors, the extracted input stage and the other blocks
 from their schematics. The CPU time is the user time of that command, which runs tt at
-27 C and at 85 C side by side. The flow's figures are in ``doc/notes/sequencer_flow.rst``.
+27 C and at 85 C side by side. The wake figures come from ``signoff sim
+signoff/anntrim.toml wake --corner tt --out /tmp/seq/wake_tt`` and the same at ss_cold
+(``--out /tmp/seq/wake``), with the RTL sequencer in d_cosim, the extracted input stage and
+the other blocks from their schematics. Each corner's three wakes released the clamp about
+6.0 us after ``en``, one edge later than the combinational release, whose wake_time was
+5.59 to 6.36 us over the three corners. The flow's
+figures are in ``doc/notes/sequencer_flow.rst``.
 
 Design failures
 ---------------
@@ -252,6 +273,6 @@ The gate-level sequencer costs more to simulate
 Checks not made
 ---------------
 
-- The whole-circuit ramp bench was not run with this sequencer. The enable age's
-  starting level in a dvdd ramp (0.2 V at ff_hot above) is an estimate, not a simulated
-  figure.
+- The whole-circuit ramp bench was not run with this sequencer.
+- The dvdd ramps of the enable-age table were simulated at two ramp times at ff_hot only,
+  at one clock phase each.

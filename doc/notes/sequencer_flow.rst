@@ -49,18 +49,19 @@ DRC markers left out
 
 The platform's KLayout deck also carries the die's global density rules: AFil.g/g1,
 AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d. On a
-125 um block they always fire, because the Activ and GatPoly fill and the density over an
-800 um window belong to the chip. They are not counted in ``flow.violations``. The bench
-prints their markers apart as ``chip_density_markers`` (12 in the run below with the flow's
-metal fill; 15 without fill in an earlier version, when TM1.c/d and TM2.c/d fire too). Every other marker of the deck counts, as do
-the detailed router's DRC errors, the antenna violations and the max slew, capacitance and
-fanout violations of the finished design.
+block of about 140 um they always fire, because the Activ and GatPoly fill and the density
+over an 800 um window belong to the chip. They are not counted in ``flow.violations``. The bench
+prints their markers apart as ``chip_density_markers`` (12 in the run below with the
+flow's metal fill, and 15 without fill in an earlier version, when TM1.c/d and TM2.c/d fire
+too). Every other marker of the deck counts, as do the detailed router's DRC errors, the
+antenna violations and the max slew, capacitance and fanout violations of the finished
+design.
 
 Results
 -------
 
 From ``python3 -m anntrim.flow /tmp/seq/flow`` (the command of the ``flow`` bench, one
-thread) on the routed sequencer, about 4 minutes on one core:
+thread) on the routed sequencer, about 2.5 minutes on one core:
 
 .. list-table::
    :header-rows: 1
