@@ -101,9 +101,10 @@ late for certain when d is above 3 us.
 
 The table works that case through at ff_hot, where ``ready_n`` falls earliest in the
 ramp. The ramp goes from 0 to 1.32 V in the time T. The enable age counts from dvdd 0.2 V
-(an estimate of where the kit's flops first see ``en`` at ff and 85 C), and ``ready_n`` falls at the later of dvdd 0.909 V (the bias note's dvdd threshold at
-ff_hot) and 1.17 us after the bias enable shifter sets at 0.6 V. A normal start releases
-the left ladder 2 us after ``ready_n`` at the earliest.
+(an estimate of where the kit's flops first see ``en`` at ff and 85 C), and ``ready_n``
+falls at the later of dvdd 0.909 V (the bias note's dvdd threshold at ff_hot) and 1.17 us
+after the bias enable shifter sets at 0.6 V. A normal start releases the left ladder 2 us
+after ``ready_n`` at the earliest.
 
 ======== ============ ============= ======== ============ ================= ============
 Ramp T   Age counts   ready_n falls d        AgeLimit 3   Earliest release  AgeLimit 4
