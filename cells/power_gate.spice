@@ -25,6 +25,11 @@ xand_en en_seq en en_delayed dvdd vss sg13g2_and2_1
 * The clamp is held on while ready_n reads not ready, whatever the gated domain does.
 xnor_run run en_n ready_n dvdd vss sg13g2_nor2_1
 xinv_run run_n run dvdd vss sg13g2_inv_1
+* Below about 0.3 V of dvdd the two cells leak more than they drive, and on a fast dvdd
+* rise run read high for 10 ns at ff and 85 C. The capacitors hold run at vss and make
+* run_n follow dvdd until the cells can drive.
+xcrun run vss cap_cmim w=6u l=6u          $ about 54 fF, run under 0.18 dvdd above the logic level
+xcrunn dvdd run_n cap_cmim w=8u l=8u      $ about 96 fF, twice the pull-down gates and wire
 xoai_clamp clamp_n clamp_seq ready_n en dvdd vss sg13g2_o21ai_1
 xinv_clamp clamp clamp_n dvdd vss sg13g2_inv_1
 

@@ -45,9 +45,8 @@ Findings of the plan's review
      - ready_n from the bias (avdd above 2.7 V, dvdd above 0.95 V, bias running),
        shifted down to dvdd; set and reset trim shifters that hold with both inputs
        low; trims gated by the raw ready_n.
-     - blk_level_down and blk_level_shifter benches; ramp bench (ramp_changes): 0
-       changes in all eleven windows at tt and ff_hot. At ss_cold its transient
-       stops before the end (pending).
+     - blk_level_down, blk_ready and blk_level_shifter benches; ramp bench
+       (ramp_changes), figures under "Review of the supply-ramp changes".
    * - 5
      - Wake-up slews at the wrong rate from a clamp to vss.
      - serious
@@ -86,38 +85,38 @@ Cases of the second reading
    * - 1
      - With en high, a slow avdd ramp passes 2.7 V before it ends, and the trims were
        released during the ramp.
-     - The sequencer counts the cycles from en to the first synchronised ready. A
-       ready later than 7 cycles means a supply was still ramping, and the trims then
-       wait 2048 cycles (about 2 ms) before release, longer than the slowest ramp,
-       which is stated as 1 ms. A normal start keeps the two-cycle release.
+     - The sequencer counts clock edges from the synchronised en to the first edge
+       after the synchronised ready. An age of AgeLimit (3) or more means a supply
+       was still ramping, and the trims then wait 2048 cycles (about 2 ms) before
+       release, longer than the slowest ramp, which is stated as 1 ms. A normal start
+       releases the left ladder at the third edge after ready.
      - ramp bench, windows b (avdd up in 15 us with en high) and d (3 us after a
-       1 us dropout), 0 changes at tt and ff_hot. The 1 ms ramp itself is not simulated: the gate-level
-       circuit runs at about 14 CPU seconds a microsecond.
+       1 us dropout), figures under "Review of the supply-ramp changes". The 1 ms
+       ramp itself is simulated only with the RTL sequencer, outside CI (Slow supply
+       ramps).
    * - 2
      - ready_n could read ready while avdd is absent, because the level_down node
        floats.
-     - An always-on weak HV NMOS pull-down on the node, which the bias-gated pull-up
-       overcomes once the bias runs.
-     - blk_level_down bench (node started charged to dvdd with avdd absent); the
-       ramp bench starts the node charged before window b (0 changes at tt and
-       ff_hot).
+     - First an always-on weak HV NMOS pull-down on the node. It proved too weak at
+       low dvdd and was replaced by a fail-safe path in which only the bias can
+       assert ready (finding 1 of "Review of the supply-ramp changes").
+     - blk_ready bench (row ready_failsafe) and blk_level_down bench.
    * - 3
      - The trim shifter had nothing to hold its low output low with both inputs low.
      - Weak cross-coupled HV NMOS make the shifter a static latch that the input
        pull-downs overpower; separate set and reset ports, matched by the sequencer.
      - blk_level_shifter bench, with a 1 us avdd dropout after a set; ramp bench
-       windows f and g (avdd with dvdd absent), 0 changes at tt and ff_hot. The
-       dropout first brought the latch back in its old state; the imbalance
-       capacitors grew from 14 fF to 96 fF.
+       windows f and g (avdd with dvdd absent). The dropout first brought the latch
+       back in its old state; the imbalance capacitors grew from 14 fF to 96 fF.
    * - 4
      - A power-up with en tied high never reset the sequencer.
      - Every flop but the enable age is reset asynchronously while en is low or
        ready_n reads not ready, and set and reset are both low in reset, so the
        latches hold. The age counter only shortens or lengthens the wait.
-     - ramp bench: dvdd up with en tied to dvdd at its start and in window h (0
-       changes at tt and ff_hot); the logic bench's reset test, 32 power-ups from
-       random flop states with en low and with en tied high: no unknown output, and
-       no trim line high while ready_n reads not ready.
+     - ramp bench: dvdd up with en tied to dvdd in windows a and h; the logic
+       bench's reset test, 32 power-ups from random flop states with en low and with
+       en tied high: no unknown output, and no trim line high while ready_n reads
+       not ready.
    * - 5
      - The clamp descriptions conflicted; the vss clamp misses the wake-up limit.
      - The clamp ties the output NMOS gate to a replica diode with the source on;
@@ -218,7 +217,8 @@ of single kit cells), not kept.
      - none.
 
 Figures after the change, from the tree run of ``signoff/anntrim.toml`` on 2026-12-25
-(extracted input stage, the other blocks from their schematics):
+(extracted input stage, the other blocks from their schematics). They predate the
+supply-ramp changes below, which moved the wake time and gave the ramp row its figures.
 
 - Power-down at 85 C: 0.073 uA at ff_hot, 0.032 uA at tt and 0.023 uA at ss_cold, against
   0.5 uA and the 0.25 uA aim.
@@ -232,3 +232,22 @@ Figures after the change, from the tree run of ``signoff/anntrim.toml`` on 2026-
   (Slow supply ramps).
 - The supply bench at ss_cold and -40 C, which no row needs, stopped at 3.0 us as the
   review predicted.
+
+Review of the supply-ramp changes
+---------------------------------
+
+The supply-ramp row had no figure, and a deck of level_down alone showed ``ready_n``
+reading ready on a dvdd ramp with avdd absent. The fixes change the ready path, the
+power gate's always-on cells, the sequencer's reset and clock scheme and the clamp, so
+the requirements and the changed plan went to a reviewer who had not worked on the
+design, before the design work. Findings 1 to 4 were known when the review started and
+are listed as its findings. The review's own runs were one-off ngspice decks on the
+schematic at tt, ss_cold and ff_hot (level_down with the bias, the kit's flop on a dvdd
+ramp, the power gate's cells, the clamp candidates), not kept. It also went through the
+pull-up to sink ratio of the new ready path, the trim lines with dvdd absent (at most
+0.42 V with the pull-downs unpowered), the detectors' window, short en pulses and the
+power-down current, and found nothing there.
+
+REVIEW_TABLE
+
+FIGURES_AFTER

@@ -331,3 +331,51 @@ the first 4,000 took about 2 minutes; a ``.save`` of them all took 61 s on its o
 the time grows with the number of vectors named to print or save; we did not trace it
 further inside ngspice. Fix: the bench writes the operating
 point as an ASCII raw file and reads it in Python, about 2 s (``doc/notes/model.rst``).
+
+ready_n read ready on a dvdd ramp with avdd absent
+--------------------------------------------------
+
+Seen: a deck of level_down alone, with avdd and ``ready_bias`` at 0 V and dvdd ramped
+from 0 V to full in 3 us, read ready on ``ready_n`` (0.00001 to 0.16 V) at 1.5 us, with
+dvdd at 0.54 to 0.66 V, at tt, ss_cold and ff_hot, from a charged and from a discharged
+inner node. The ready bench on that design (``signoff sim ... blk_ready``, schematic)
+gave 0.96 and 1.20 us of false ready at tt, 0 and 0.90 us at ss_cold and 1.23 and
+1.30 us at ff_hot for the discharged and the charged copy. Cause: ready was the high
+state of ``sense``, pulled up by an LV PMOS mirror from the bias. With avdd absent the
+mirror's gate floated, and the always-on 0.3u/30u HV NMOS pull-down, whose gate sat at
+dvdd, conducts almost nothing at low dvdd and -40 C. Fix: the polarity is turned round.
+``sense`` is pulled up on dvdd and means not ready, and only an HV NMOS driven from the
+bias can pull it low (Level down).
+
+The first cut of that fix had no capacitor on ``sense``. In a review deck it still read
+ready on a rising 3 us dvdd ramp, with ``sense`` 0.73, 0.77 and 0.67 V below dvdd at tt,
+ss_cold and ff_hot, while the kit's flop already captured from 0.35, 0.50 and 0.20 V of
+dvdd. Cause: the series pull-up carries tens of picoamperes at low dvdd, far too little
+to charge the node along a microsecond ramp. Fix: 54 fF of cap_cmim from dvdd to
+``sense``, which the sink discharges in well under the bias's start-up.
+
+The power gate's run read high for 10 ns on a fast dvdd rise
+------------------------------------------------------------
+
+Seen: with the fail-safe level_down, the ready bench gave 0 at tt and ss_cold but
+0.01 us of false ready at ff_hot, one 10 ns sample of ``run`` in the power gate
+(``signoff sim ... blk_ready --corner ff_hot``, schematic). In a copy of that deck
+writing the waveforms, ``run`` was 0.100 V against a half dvdd of 0.089 V at 14.40 us,
+on the rise after the 1 us dropout, 1 mV above the logic level of 0.177 V. In a shorter
+copy of the power-gate part alone, ``run_n`` also stayed below half dvdd above the logic
+level, by up to 0.14 V at tt, 0.21 V at ss_cold and 0.06 V at ff_hot, which the bench did
+not yet count. Cause: below about 0.3 V of dvdd the nor2 and the inverter that make
+``run`` and ``run_n`` leak more than they drive, and ``run`` starts from vss with both
+pull-up gates low. Fix: 54 fF of cap_cmim from ``run`` to vss and 96 fF from dvdd to
+``run_n``, so both start in the safe state and hold it until the cells can drive. In
+the same copies ``run`` then stayed under 0.18 of dvdd and ``run_n`` over 0.74 of dvdd
+above the logic level at all three corners. The bench now counts ``run_n`` as well.
+
+With the capacitors in place, the ready bench itself stopped with "timestep too small"
+at the logic-level flop's clock, at a rising edge (117 us at tt, 137 us at ss_cold). Its
+clock was a behavioural source, dvdd times a pulse, through 50 ohm into 1 pF. Copies of
+the two decks ran to their end with a 5 ns step limit and, more cheaply, with the clock
+taken from a kit inverter on dvdd. Fed through 50 ohm, that inverter's input stopped the
+ff_hot run at 83 us in turn, so the pulse source now drives it directly. The logic level moved from
+0.296 to 0.306 V at tt and from 0.444 to 0.457 V at ss_cold, because the inverter's own
+edges slow down at low dvdd.

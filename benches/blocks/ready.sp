@@ -16,8 +16,8 @@ cready_c ready_n_c 0 5f
 .ic v(xld_d.sense)=0 v(xld_c.sense)={dvdd}
 
 * POWER GATE ON THE DISCHARGED COPY
-* en tied to dvdd and no sequencer: run, which releases the trim-line pull-downs, must stay
-* low. It is ready as the always-on cells see it.
+* en tied to dvdd and no sequencer: run must stay low and run_n high, so the trim-line
+* pull-downs hold. They are ready as the always-on cells see it.
 rent dvdd en_t 50
 rclamp_seq clamp_seq 0 1k
 xpg dvdd 0 en_t ready_n_d clamp_seq vvdd en_seq en_n_t clamp_t clamp_n_t
@@ -40,12 +40,11 @@ xps2_p s2_p s2_p avdd_on avdd_on sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.6
 xpout_p out_p out_p avdd_on avdd_on sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * LOGIC SWITCHING LEVEL
-* A kit flop of the sequencer's type toggles on a 2 MHz clock that follows dvdd. The dvdd
-* at its first toggle on the 100 us ramp is the lowest level at which logic acts on ready_n.
-vck ck 0 pulse(0 1 0.25u 5n 5n 245n 0.5u)
-bclk clk_src 0 v = v(dvdd)*v(ck)
-rclk clk_src clk 50
-cclk clk 0 1p
+* A kit flop of the sequencer's type toggles on a 2 MHz clock from a kit inverter on dvdd.
+* The dvdd at its first toggle on the 100 us ramp is the lowest level at which logic acts
+* on ready_n. A behavioural clock source here stopped the transient at a clock edge.
+vck ck 0 pulse(0 {dvdd} 0.25u 5n 5n 245n 0.5u)
+xckbuf clk ck dvdd 0 sg13g2_inv_1
 xff q clk qn dvdd dvdd 0 sg13g2_dfrbpq_1
 xinv qn q dvdd 0 sg13g2_inv_1
 bhalf half 0 v = 0.5*v(dvdd)
@@ -70,7 +69,7 @@ xpout ib_out ib_out avdd avdd sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=1
 
 .control
 set num_threads=1
-save v(dvdd) v(ready_n_d) v(ready_n_c) v(xpg.run) v(ready_n_p) v(q) v(half) v(start) v(avdd) v(ready_n) v(half_on)
+save v(dvdd) v(ready_n_d) v(ready_n_c) v(xpg.run) v(xpg.run_n) v(ready_n_p) v(q) v(half) v(start) v(avdd) v(ready_n) v(half_on)
 tran 5n 470u 0 10n uic
 let tend = time[length(time)-1]
 if tend < 469.9u
@@ -100,6 +99,8 @@ let false_d = mean(bad_d[0,npts-2]*dt)*(npts-1)*1e6
 let false_c = mean(bad_c[0,npts-2]*dt)*(npts-1)*1e6
 let bad_r = (v(xpg.run) gt v(half)) * absent
 let false_r = mean(bad_r[0,npts-2]*dt)*(npts-1)*1e6
+let bad_rn = (v(xpg.run_n) lt v(half)) * absent
+let false_rn = mean(bad_rn[0,npts-2]*dt)*(npts-1)*1e6
 meas tran lowest_d_up min v(ready_n_d) from=4u to=10u
 meas tran lowest_c_up min v(ready_n_c) from=4u to=10u
 
@@ -124,6 +125,7 @@ echo "logic_level_v = $&logic_v"
 echo "false_ready_us = $&false_d"
 echo "false_ready_us = $&false_c"
 echo "false_ready_us = $&false_r"
+echo "false_ready_us = $&false_rn"
 echo "ready_dvdd_v = $&dvdd_p1"
 echo "ready_dvdd_v = $&dvdd_p2"
 echo "ready_dvdd_v = $&dvdd_p3"

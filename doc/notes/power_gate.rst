@@ -27,7 +27,10 @@ Always-on logic
 - ``run`` is high while ``en`` is high and ``ready_n`` reads ready. Its inverse gates
   the 24 trim-line pull-downs, so no level-shifter input floats while vvdd is off or
   ramping. The sequencer drives the same lines low whenever it is not running, so the
-  pull-downs never fight it.
+  pull-downs never fight it. Below about 0.3 V of dvdd the nor2 and the inverter leak
+  more than they drive, so 54 fF of cap_cmim holds ``run`` at vss and 96 fF from dvdd
+  makes ``run_n`` follow a dvdd rise. Both then start in the safe state, and the ready
+  bench counts any time either reads otherwise above the logic level (Level down).
 - ``clamp`` is ``en`` and (``clamp_seq`` or ``ready_n``), from an o21ai and an
   inverter. The clamp is held on while the bias reads not ready whatever the gated
   domain does, and it is off in power-down. The clamp line has no pull-down, because
