@@ -36,7 +36,7 @@ vmid mid 0 {vdd/2}
 set num_threads=1
 * KLU, because the default sparse solver spends most of the run factoring this netlist
 option klu
-save out xchip.xana.clamp_a
+save out avdd xchip.xana.clamp_a
 tran 10n 95u
 meas tran final_low avg v(out) from=45u to=50u
 meas tran final_high avg v(out) from=68u to=70u
@@ -65,12 +65,25 @@ end
 if release_pulse > last_pulse
   let last_pulse = release_pulse
 end
+
+* CLAMP EXCURSION
+* Largest distance of out from avdd/2, the level the load returns to, from each en edge to
+* the last release of the clamp. The short wake counts from the fall of en, as its settling
+* time does.
+let distance = abs(v(out) - v(avdd)/2)
+let excursion_low = vecmax(distance*((time ge 30.05u) and (time le release_low)))
+let excursion_high = vecmax(distance*((time ge 60.05u) and (time le release_high)))
+let excursion_pulse = vecmax(distance*((time ge 70.05u) and (time le release_pulse)))
+
 let settle_low = (last_low - 30.05u)*1e6
 let settle_high = (last_high - 60.05u)*1e6
 let settle_pulse = (last_pulse - 70.05u)*1e6
 echo "settle_us = $&settle_low"
 echo "settle_us = $&settle_high"
 echo "settle_us = $&settle_pulse"
+echo "clamp_excursion_v = $&excursion_low"
+echo "clamp_excursion_v = $&excursion_high"
+echo "clamp_excursion_v = $&excursion_pulse"
 echo "clamp_after_pulse_v = $&clamp_pulse"
 echo "final_low_v = $&final_low"
 echo "final_high_v = $&final_high"

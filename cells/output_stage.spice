@@ -10,42 +10,103 @@ xmpu bias en avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmbd bias bias bd_s avdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrbd avdd bd_s vss rppd w=0.5u l=38u b=1
 
-* CLASS-A OUTPUT
-xmsrc out bias src_s avdd sg13_hv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
-xrsrc avdd src_s vss rppd w=6u l=38u b=1
-xmout out in vss vss sg13_hv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+* SOURCE GATE FILTER
+* The source turns on about a microsecond after the bias, so that the servo has charged the
+* Miller capacitor to the working gate level first.
+xrsf bias sg vss rppd w=0.5u l=100u b=9
+xcsf sg avdd cap_cmim w=41u l=41u
 
-* CLAMP REPLICA
-* quarter-scale copy of source and output device, tied to the gate only while clamped
-xmrp rp_d bias rp_s avdd sg13_hv_pmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xrrp avdd rp_s vss rppd w=1.5u l=38u b=1
-xmrs rn clamp_n rp_d avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrd rn rn vss vss sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xmgt in clamp rn vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* FILTER BYPASS
+* Once the clamp is released the filter is shorted, because a kick on sg would otherwise
+* decay with its 1.4 us and the loop, with little gain at that rate, would pass it to out.
+* It stays in place in power-down, so that sg keeps its level through a short drop of en.
+xmfb1 fb clamp_local bias avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfb2 sg en_n fb avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* CLASS-A OUTPUT
+* In power-down a series switch stops the source and the gate switch leaves the device off,
+* while sg and in keep their charge for microseconds. A short drop of en then leaves the
+* Miller capacitor as it was, so out is not pulled off mid-supply through it.
+xrsrc avdd src_s vss rppd w=6u l=38u b=1
+xmss ss en_n src_s avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=50.08u pd=41.44u
+xmsrc out sg ss avdd sg13_hv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+xmgs ng en in vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmout out ng vss vss sg13_hv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * GATE HOLD IN POWER-DOWN
-xmgd in en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* in drains through 510 kohm, about 10 us with the Miller capacitor
+xmgd ng en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgp gp en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrgp in gp vss rppd w=0.5u l=100u b=9
 
-* MID-SUPPLY DIVIDER
-* both switch pairs must be on, so the divider stays open in power-down whatever clamp does
-xmdp1 dv1 en_n avdd avdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmdp2 dv2 clamp_n dv1 avdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrdt dv2 out vss rppd w=1u l=38u b=1
-xrdb out dv3 vss rppd w=1u l=38u b=1
-xmdn2 dv3 clamp dv4 vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmdn1 dv4 en vss vss sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* SWITCH PHASES
+* Each divider switch is driven from a local inverter, clamp and en arriving with edges of
+* several nanoseconds. The top and bottom switches then open and close within a fraction of
+* a nanosecond, where a lag of 1.5 ns across the output divider moved out by 65 mV.
+xmcp clamp_local clamp_n avdd avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcn clamp_local clamp_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmkp clamp_local_n clamp_local avdd avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmkn clamp_local_n clamp_local vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmlp en_local_n en avdd avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmln en_local_n en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* CLAMP SERVO
+* Forces out to the reference tap by driving in. The 40 uA tail lets it outdrive stage 2,
+* which sinks or sources up to about 8 uA while clamped.
+xmtl tl_d bias tl_s avdd sg13_hv_pmos w=64u l=1u ng=16 as=13.76p ad=12.16p ps=86.88u pd=70.08u
+xrtl avdd tl_s vss rppd w=4u l=38u b=1
+xmts tail clamp_local_n tl_d avdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmsa sa out tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
+xmsb in ref tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
+xmma sa sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmmb in sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* REFERENCE DIVIDER
+* 25 kohm at the tap, so that the kick of the servo tail through the pair's gate capacitance
+* on ref dies in tens of nanoseconds
+xmrp1 rf1 en_local_n avdd avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.4p ps=27.36u pd=20.68u
+xmrp2 rf2 clamp_local_n rf1 avdd sg13_hv_pmos w=20u l=0.45u ng=2 as=4.4p ad=3.4p ps=27.36u pd=20.68u
+xrrt rf2 ref vss rppd w=0.5u l=100u b=0
+xrrb ref rf3 vss rppd w=0.5u l=100u b=0
+xmrn2 rf3 clamp_local rf4 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrn1 rf4 en vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* OUTPUT DIVIDER
+* 1.7 kohm to mid-supply holds out while the servo charges the Miller capacitor at the start
+* of a wake, before the output device conducts. Both dividers need en as well as the clamp,
+* so they stay open in power-down whatever clamp does.
+xmop1 op1 en_local_n avdd avdd sg13_hv_pmos w=60u l=0.45u ng=6 as=12.6p ad=10.2p ps=76.2u pd=62.04u
+xmop2 op2 clamp_local_n op1 avdd sg13_hv_pmos w=60u l=0.45u ng=6 as=12.6p ad=10.2p ps=76.2u pd=62.04u
+xrot op2 out vss rppd w=4u l=27u b=1
+xrob out on2 vss rppd w=4u l=27u b=1
+xmon2 on2 clamp_local on1 vss sg13_hv_nmos w=20u l=0.45u ng=2 as=4.4p ad=3.4p ps=27.36u pd=20.68u
+xmon1 on1 en vss vss sg13_hv_nmos w=20u l=0.45u ng=2 as=4.4p ad=3.4p ps=27.36u pd=20.68u
 
 * WIRE LOAD ESTIMATES
 cw1 en vss 3f
 cw2 bd_s vss 2f
 cw3 src_s vss 5f
-cw4 rp_d vss 2f
-cw5 rp_s vss 2f
-cw6 rn vss 3f
-cw7 dv1 vss 2f
-cw8 dv2 vss 2f
-cw9 dv3 vss 2f
-cw10 dv4 vss 2f
-cw11 in vss 10f
-cw12 out vss 20f
+cw4 sg vss 5f
+cw5 ss vss 5f
+cw6 ng vss 5f
+cw7 gp vss 2f
+cw8 clamp_local vss 3f
+cw24 clamp_local_n vss 5f
+cw25 en_local_n vss 5f
+cw26 fb vss 2f
+cw9 tl_s vss 2f
+cw10 tl_d vss 2f
+cw11 tail vss 5f
+cw12 sa vss 3f
+cw13 ref vss 5f
+cw14 rf1 vss 2f
+cw15 rf2 vss 2f
+cw16 rf3 vss 2f
+cw17 rf4 vss 2f
+cw18 op1 vss 2f
+cw19 op2 vss 2f
+cw20 on1 vss 2f
+cw21 on2 vss 2f
+cw22 in vss 10f
+cw23 out vss 20f
 .ends output_stage
