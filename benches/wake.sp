@@ -53,6 +53,7 @@ meas tran last_pulse when error_pulse=0.5m cross=last from=70.05u to=95u
 * A clamped output also settles, to the clamp's own level, so a window counts only from the
 * last release of the clamp. A window whose clamp is never released has no release time,
 * and the failed measure voids the run.
+meas tran release_first when v(xchip.xana.clamp_a)=1 fall=last from=2.05u to=20u
 meas tran release_low when v(xchip.xana.clamp_a)=1 fall=last from=30.05u to=50u
 meas tran release_high when v(xchip.xana.clamp_a)=1 fall=last from=60.05u to=70u
 meas tran release_pulse when v(xchip.xana.clamp_a)=1 fall=last from=70.19u to=95u
@@ -67,13 +68,14 @@ if release_pulse > last_pulse
 end
 
 * CLAMP EXCURSION
-* Largest distance of out from avdd/2, the level the load returns to, from each en edge to
-* the last release of the clamp. The short wake counts from the fall of en, as its settling
-* time does.
+* Largest distance of out from avdd/2 from each rising en to the last release of the clamp.
+* The short wake counts from the return of en, since out is high-impedance while en is low
+* and leaves the input level at the load's own time constant.
 let distance = abs(v(out) - v(avdd)/2)
+let excursion_first = vecmax(distance*((time ge 2.05u) and (time le release_first)))
 let excursion_low = vecmax(distance*((time ge 30.05u) and (time le release_low)))
 let excursion_high = vecmax(distance*((time ge 60.05u) and (time le release_high)))
-let excursion_pulse = vecmax(distance*((time ge 70.05u) and (time le release_pulse)))
+let excursion_pulse = vecmax(distance*((time ge 70.18u) and (time le release_pulse)))
 
 let settle_low = (last_low - 30.05u)*1e6
 let settle_high = (last_high - 60.05u)*1e6
@@ -81,6 +83,7 @@ let settle_pulse = (last_pulse - 70.05u)*1e6
 echo "settle_us = $&settle_low"
 echo "settle_us = $&settle_high"
 echo "settle_us = $&settle_pulse"
+echo "clamp_excursion_v = $&excursion_first"
 echo "clamp_excursion_v = $&excursion_low"
 echo "clamp_excursion_v = $&excursion_high"
 echo "clamp_excursion_v = $&excursion_pulse"

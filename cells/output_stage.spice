@@ -39,6 +39,14 @@ xmgd ng en_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xmgp gp en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrgp in gp vss rppd w=0.5u l=100u b=9
 
+* GATE CEILING IN POWER-DOWN
+* A supply ramp lifts in through the Miller capacitor to about 1 V, which the 510 kohm path
+* keeps for microseconds, and the output device would then sink a few hundred microamperes
+* at the next wake before the servo has its tail current. A diode of a fifth of the output
+* device's width takes in to below its working level within a microsecond.
+xmgc in in gc vss sg13_hv_nmos w=16u l=0.6u ng=4 as=3.4p ad=3.04p ps=20.36u pd=16.72u ; a fifth of xmout, same length
+xmgcs gc en_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on-resistance small beside the diode's
+
 * SWITCH PHASES
 * Each divider switch is driven from a local inverter, clamp and en arriving with edges of
 * several nanoseconds. The top and bottom switches then open and close within a fraction of
@@ -57,9 +65,20 @@ xmtl tl_d bias tl_s avdd sg13_hv_pmos w=64u l=1u ng=16 as=13.76p ad=12.16p ps=86
 xrtl avdd tl_s vss rppd w=4u l=38u b=1
 xmts tail clamp_local_n tl_d avdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmsa sa out tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
-xmsb in ref tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
+xmsb so ref tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
 xmma sa sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xmmb in sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmmb so sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* SERVO OUTPUT SWITCH
+* Opens at release. The servo's tail and well keep their charge for microseconds after the
+* tail switch opens, and without this switch that charge leaks into in and pulls out by
+* about 1 mV while it settles.
+xmso in clamp_local so vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tens of mV at the 40 uA tail
+
+* REFERENCE REST
+* Once released, ref is held at vss. Left floating it reaches vss only through leakage, and
+* the operating point of the running amplifier failed at -40 C.
+xmrr ref clamp_local_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, ref carries no current
 
 * REFERENCE DIVIDER
 * 25 kohm at the tap, so that the kick of the servo tail through the pair's gate capacitance
@@ -90,6 +109,7 @@ cw4 sg vss 5f
 cw5 ss vss 5f
 cw6 ng vss 5f
 cw7 gp vss 2f
+cw28 gc vss 2f
 cw8 clamp_local vss 3f
 cw24 clamp_local_n vss 5f
 cw25 en_local_n vss 5f
@@ -98,6 +118,7 @@ cw9 tl_s vss 2f
 cw10 tl_d vss 2f
 cw11 tail vss 5f
 cw12 sa vss 3f
+cw27 so vss 3f
 cw13 ref vss 5f
 cw14 rf1 vss 2f
 cw15 rf2 vss 2f

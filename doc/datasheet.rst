@@ -56,13 +56,33 @@ With ``en`` low every block is off, the output is high-impedance and the load ho
 mid-supply. The sequencer's supply is off, and always-on cells hold the clamp and every trim
 line off.
 
-A rising ``en`` enables the bias and the output clamp at once. The clamp ties the output
-NMOS gate to a replica of the output stage, and a switched rppd divider holds ``out`` near
-avdd/2. Once the bias reports good supplies, the sequencer decodes the trim pins and drives
-the level shifters of both ladders. It then counts two clock cycles and releases the clamp.
-The output is within 0.5 mV of its final value 5.7 us after ``en`` at tt and 6.4 us at
-ss_cold (figure below). If the bias reports bad supplies while ``en`` is high, the clamp
+A rising ``en`` enables the bias and the output clamp at once. The clamp holds ``out`` at
+avdd/2, the level that the load returns to, so it carries no load current and a wake starts
+where power-down left the output. A servo drives the output NMOS gate so that ``out``
+follows a mid-supply tap, and a switched rppd divider holds ``out`` until the servo runs.
+Once the bias reports good supplies, the sequencer decodes the trim pins and drives the
+level shifters of both ladders. It then counts two clock cycles and releases the clamp,
+about 6 us after ``en``. If the bias reports bad supplies while ``en`` is high, the clamp
 engages again and the trims keep their state.
+
+The table gives the largest distance of ``out`` from avdd/2 between ``en`` and the release
+(row clamp_excursion, at most 0.1 V) and the time to within 0.5 mV of the final value, over
+the wakes of the wake bench: the first after power-up and one after 10 us of power-down with
+the input at 1.3 V, one at 1.7 V, and one after a 130 ns drop of ``en`` at 1.7 V. The figures
+come from ``signoff sim signoff/anntrim.toml wake --corner CORNER --out /tmp/clamp/a6_CORNER``
+(extracted core, the other blocks schematic, RTL sequencer in d_cosim).
+
+========= ========================= ======================
+Corner    Clamp excursion (V)       Enable to 0.5 mV (us)
+========= ========================= ======================
+tt        0.038 to 0.073            6.36 to 7.46
+ss_cold   0.057 to 0.092            7.45 to 7.58
+ff_hot    0.072 to 0.139            6.65 to 7.32
+========= ========================= ======================
+
+At ff_hot the short drop of ``en`` misses the clamp excursion row with 0.139 V. While ``en``
+is low the output is high-impedance and still 0.1 V from avdd/2, and the clamp's gate
+ceiling holds it there through the Miller capacitor. The row stands in ``signoff/pending``.
 
 A code c from -31 to +31 leaves 31 - c units in the left ladder and 31 + c in the right one.
 The input offset rises with the code by about 0.43 mV a step at 27 C. The production trim
@@ -367,9 +387,10 @@ bench.
 
 Wake-up from power-down after an enabled period, ``en`` 50 ns after a clock edge, input at
 1.3 V, with the RTL sequencer in d_cosim (run ``build/plots/wake``, bench plot_wake, tt). The
-clamp trace is the level-shifted clamp on the avdd side. While the clamp engages, ``out``
-rises to about 2.2 V for 0.3 us as the bias starts, before the replica takes the output
-device's gate, and then settles to the clamp level. No limit covers this excursion.
+clamp trace is the level-shifted clamp on the avdd side. The curve was drawn with the
+earlier replica clamp and has not been redrawn for the servo clamp. With the replica,
+``out`` rose to about 2.2 V for 0.3 us as the bias started and was then held at 1.35 V
+instead of near avdd/2. The servo clamp's figures are in the table under Operation.
 
 .. image:: plots/wake.png
    :width: 600

@@ -331,3 +331,86 @@ the first 4,000 took about 2 minutes; a ``.save`` of them all took 61 s on its o
 the time grows with the number of vectors named to print or save; we did not trace it
 further inside ngspice. Fix: the bench writes the operating
 point as an ASCII raw file and reads it in Python, about 2 s (``doc/notes/model.rst``).
+
+The servo clamp slowed the wake
+-------------------------------
+
+Seen: with the servo clamp as first built, wake_time read 9.09, 7.71 and 9.98 us at tt
+against the 10 us limit, where the replica clamp had given 6.55 to 6.68 us (``signoff sim
+signoff/anntrim.toml wake --corner tt``, extracted core and the rest schematic). After
+release, ``out`` reached the input level within 1.5 us and then crept by about 1 mV over
+the next 3 us, with the first stage's outputs drifting with it. Cause: the servo's tail
+switch opens at release, but the tail node and the wells of the servo pair keep their
+charge, which drains through the pair into ``in`` for microseconds, and stage 2 must
+cancel that current. Fix: an NMOS switch between the servo's output and ``in`` opens at
+release. wake_time then read 6.39 to 7.47 us at tt and 7.46 to 7.58 us at ss_cold, and
+the clamp excursion did not change.
+
+The output clamp left avdd/2 at a wake
+--------------------------------------
+
+The row clamp_excursion holds the largest distance of ``out`` from avdd/2 between each
+rising ``en`` and the last release of the clamp to 0.1 V. The wake bench measures four
+wakes: the first after the supplies ramp up (input 1.3 V), one after 10 us of power-down
+at 1.3 V, one at 1.7 V, and one after a 130 ns drop of ``en`` at 1.7 V. Every figure below
+is from ``signoff sim signoff/anntrim.toml wake --corner CORNER``, extracted core and the
+rest schematic, in volts for the four wakes in that order.
+
+The measure as first written counted the short drop from the fall of ``en`` and left out
+the first wake. It read 0.206 V at ss_cold and 0.100 V at ff_hot for the short drop, but
+those are the distance of the input level (1.7 V) from avdd/2 while the amplifier still
+runs, which no clamp can change. The short drop now counts from the return of ``en``, and
+the first wake is measured too.
+
+=== ================================================== ============================ ============================ ============================
+No. Design                                             tt                           ss_cold                      ff_hot
+=== ================================================== ============================ ============================ ============================
+1   servo clamp, with the output switch above           0.209, 0.042, 0.055, 0.024   0.053, 0.043, 0.067, 0.093   not run
+2   as 1, with a 16u/0.6u ceiling diode on ``in``,      0.074, 0.066, 0.055, 0.042   0.052, 0.054, 0.055, 0.089   0.082, 0.075, 0.064, 0.137
+    switched by ``en_n``
+3   as 2, with the diode's switch turned on through     0.105, 0.064, 0.055, 0.027   not run                      0.114, 0.074, 0.063, 0.102
+    a 2 us RC after ``en`` falls
+=== ================================================== ============================ ============================ ============================
+
+Attempt 1. Seen: 0.209 V at tt in the first wake, ``out`` pulled down to 1.44 V for
+0.2 us. Cause: the supply ramp lifts ``in`` to about 1 V through the Miller capacitor,
+since ``out`` rises with the ramp, and the 510 kohm drain keeps most of it until ``en``.
+At ``en`` the output device's gate is joined to ``in`` and sinks a few hundred
+microamperes, while the source waits for its filter and the servo's tail, a mirror of the
+bias, has no current yet. Only the 1.75 kohm output divider holds ``out``. Fix: a diode of
+a fifth of the output device, switched on in power-down, puts a ceiling on ``in``.
+
+Attempt 2. Seen: 0.137 V at ff_hot in the short drop. Cause: ``out`` is at the input
+level, 0.1 V below avdd/2, when ``en`` falls. The diode pulls ``in`` down by 80 mV in the
+130 ns, which through the Miller capacitor holds ``out`` 0.117 V off instead of letting the
+load return it, and the switching at the return of ``en`` adds a 2 ns step. Fix tried: the
+diode's switch turns on only after the short drop is over.
+
+Attempt 3. Seen: 0.105 V at tt and 0.114 V at ff_hot in the first wake, and 0.102 V at
+ff_hot in the short drop. Cause: the RC gate followed avdd up the ramp, so the diode had
+less time before ``en`` to pull ``in`` down, and with the diode idle the short drop still
+ends 0.1 V off at ff_hot, because the load's 0.2 us time constant returns only part of the
+distance in 130 ns and the Miller-coupled gate kicks ``out`` back at the return.
+
+After three attempts the row stays in ``signoff/pending``. The tree keeps attempt 2,
+which meets the row at tt and ss_cold and misses only the short drop at ff_hot. With the
+reference rest of the next section it reads 0.073, 0.068, 0.055 and 0.038 V at tt, 0.057,
+0.057, 0.068 and 0.092 V at ss_cold, and 0.083, 0.080, 0.072 and 0.139 V at ff_hot. Attempt
+3's ff_hot figure is lower but it misses the first wake, which every power-up has, at tt
+and ff_hot. Both causes come down to the servo's speed: its tail waits for the bias, and
+40 uA slews the 20 pF Miller node at 2 V/us. A servo with a tail of its own from avdd and
+more current would act within tens of nanoseconds of each rising ``en``.
+
+The released servo left its reference floating
+----------------------------------------------
+
+Seen: with the servo clamp, the gain bench at tt and -40 C read -301.8 dB at two of its
+three output levels, after ngspice reported a singular matrix at ``xout.ref`` and fell
+back to a transient operating point, and the swing bench at tt and -40 C had no operating
+point at all (``signoff sim signoff/anntrim.toml gain --corner tt`` and the same for
+swing, extracted core and the rest schematic). Cause: once the clamp is released, ``ref``
+meets only the servo pair's gate and the two open divider switches, so it reaches vss only
+through leakage. Fix: a minimum NMOS holds ``ref`` at vss while the clamp is off. We also
+tried holding the servo's tail and output at vss in the same way. The gain bench then ran,
+but every wake started with the servo discharged and the clamp excursion at tt rose to
+0.128, 0.128, 0.099 and 0.098 V, so only ``ref`` is held.

@@ -12,13 +12,18 @@ The gate rests at 0.67 V at tt with the output at mid-supply, 0.75 V at
 ss_cold and 0.60 V at ff_hot. With the output at mid-supply plus 0.5 V it
 falls to 0.56 V at ff_hot, which sets the headroom of the stage-2 cascode.
 
+Stage 2 drives ``in``, and an NMOS switch that is on while ``en`` is high
+passes ``in`` to the output device's gate ``ng``. The source's gate ``sg``
+comes from ``bias`` through an RC filter, which is bypassed once the clamp is
+released.
+
 Ports
 -----
 
 ======== =========================================================
 Port     Function
 ======== =========================================================
-in       output NMOS gate, driven by stage 2 (inverting)
+in       output NMOS gate side, driven by stage 2 (inverting)
 out      amplifier output
 bias     PMOS diode node, sunk 5 uA by ib_out
 clamp    avdd level, high while clamped
@@ -29,27 +34,65 @@ en_n     avdd level, high in power-down
 Clamp
 -----
 
-While ``clamp`` is high, a quarter-scale replica of the source (6 fingers)
-feeds a quarter-scale replica of the output NMOS wired as a diode, and an NMOS
-switch ties that diode to ``in``. The output device then sinks what the source
-supplies. A divider of two 20 kohm rppd resistors, switched at both rails,
-holds ``out`` at avdd/2, where the load returns. The replica and divider draw
-about 15 uA and 80 uA while clamped.
+While ``clamp`` is high, the output is held at avdd/2. We chose that level
+for three reasons:
 
-The loop through the first stage and stage 2 stays active while clamped, with
-its gain reduced by the replica diode and the divider. With the input at
-avdd/2 the output sits 20 to 36 mV below avdd/2. With the input 0.2 V below
-avdd/2 (ss_cold, a one-off run) it sat 180 mV below avdd/2, which shortens the
-move at release rather than lengthening it.
+- The load returns to avdd/2, so the clamp carries no load current and the
+  load cannot pull the output off it.
+- In power-down the load already holds ``out`` at avdd/2, so a wake starts at
+  the clamp level and nothing has to move while the bias starts.
+- It is the middle of the output range. At release the output moves to the
+  input level, 1.3 to 1.7 V, at most 0.5 V (1.3 V input on 3.6 V).
+
+The clamp has four parts:
+
+- A servo. A PMOS pair (two 320u/1u devices of 32 fingers) on a 40 uA tail,
+  mirrored from the source's diode at a ratio of 8, compares ``out`` with the
+  tap of a divider of two 52 kohm rppd resistors and drives ``in`` through an NMOS mirror.
+  The tail is five times the 8 uA that stage 2 can push into ``in`` while it
+  is steered fully, so stage 2 cannot hold the output off the tap. Stage 2
+  stays connected, and the servo keeps the Miller capacitor at the working
+  gate level, so nothing winds up and the release leaves ``in`` where the
+  running amplifier needs it.
+- An output divider of two 3.5 kohm rppd resistors to the rails (1.75 kohm
+  to mid-supply), which holds ``out`` at the start of a wake, before the bias
+  and the servo run.
+- The source's gate filter (about 510 kohm of rppd into 2.5 pF of cap_cmim).
+  It turns the source on about a microsecond after the bias, once the servo
+  has set the gate.
+- A ceiling on ``in`` in power-down. A supply ramp lifts ``in`` to about 1 V
+  through the Miller capacitor, and the output device would then sink a few
+  hundred microamperes at the next wake before the servo has its tail
+  current. A 16u/0.6u diode, a fifth of the output device, switched on by
+  ``en_n``, takes ``in`` below its working level within a microsecond.
+
+An NMOS switch between the servo's output and ``in`` opens at release. The
+servo's tail and well keep their charge for microseconds after the tail switch
+opens, and without the switch that charge drains into ``in``, which moved the
+output by about 1 mV over 3 us after release. A minimum NMOS holds ``ref`` at
+vss while the clamp is off, because the open divider leaves it with no path
+but leakage, and the running amplifier then had no operating point at -40 C.
+
+Both dividers need ``en`` as well as the clamp, so they stay open in
+power-down whatever ``clamp`` does. Each divider switch is driven from a local
+inverter, so the top and bottom switches change within a fraction of a
+nanosecond of each other. A lag of 1.5 ns across the output divider moved
+``out`` by 65 mV. While clamped the stage draws about 0.5 mA from avdd, most
+of it in the output divider, for the 6 us of each wake.
 
 Power-down
 ----------
 
-With ``en_n`` high an NMOS holds ``in`` at vss, a PMOS pulls ``bias`` to avdd
-so that the source and the replica are off, and the divider opens. The divider
-needs both ``en`` (a local inverter from ``en_n``) and ``clamp``, so it stays
-open in power-down whatever ``clamp`` does. ``out`` is then high-impedance and
-the load holds it at mid-supply.
+With ``en_n`` high a series PMOS stops the source and ``ng`` is held at vss,
+while ``sg`` and ``in`` keep their charge. ``in`` drains through 510 kohm,
+about 10 us with the Miller capacitor, and the ceiling diode holds it below
+its working level. A PMOS pulls ``bias`` to avdd, the servo's tail switch is
+open and both dividers are open. ``out`` is then high-impedance and the load
+holds it at mid-supply.
+
+A short drop of ``en`` leaves the Miller capacitor near its working charge.
+The ceiling diode still moves ``in`` by up to 80 mV in 130 ns (ff_hot), and
+through the Miller capacitor that moves ``out`` (see Open points).
 
 Testbench
 ---------
@@ -62,22 +105,51 @@ and powered down again at 30 us. Control edges are 5 ns through 1 kohm. The
 power-down current is the mean avdd current from 40 to 50 us, in a second run
 of the same sequence at 85 C.
 
-Results of ``signoff sim signoff/anntrim.toml blk_output_stage --corner CORNER``:
+The clamp excursion of the whole circuit is measured by the wake bench
+(``benches/wake.sp``). It is the largest distance of ``out`` from avdd/2 from
+each rising ``en`` to the last release of the clamp, over four wakes: the
+first after the supplies ramp up and one after a 10 us power-down, both with
+the input at 1.3 V, one after a 10 us power-down at 1.7 V, and one after a
+130 ns drop of ``en`` at 1.7 V. The row clamp_excursion holds it to 0.1 V.
+
+Results
+-------
+
+Block bench, ``signoff sim signoff/anntrim.toml blk_output_stage --corner
+CORNER`` (schematic):
 
 =================== ======= ======= =======
 Figure              tt      ss_cold ff_hot
 =================== ======= ======= =======
-out_clamped_v       1.625   1.481   1.764
-clamp_error_mv      -25.4   -19.5   -35.6
-gate_step_mv        2.2     0.6     4.3
-release_step_v      0.025   0.019   0.036
-release_settle_us   0.51    0.50    0.52
-powerdown_na (85 C) 2.5     2.6     2.9
+out_clamped_v       1.647   1.496   1.797
+clamp_error_mv      -3.2    -4.1    -2.6
+gate_step_mv        -2.7    -7.5    1.0
+release_step_v      0.041   0.034   0.049
+release_settle_us   0.59    0.65    0.57
+powerdown_na (85 C) 3.1     2.5     3.6
 =================== ======= ======= =======
 
 ``release_settle_us`` is the time from release until ``out`` stays within
 0.5 mV of its final value. ``powerdown_na`` includes stage 2, whose tails
-still decay 10 us after the bias stops.
+still decay 10 us after the bias stops. The reference rest raised the release
+step at tt from 0.017 V to 0.041 V on the same bench, and the settling time
+from 0.53 us to 0.59 us.
+
+Wake bench, ``signoff sim signoff/anntrim.toml wake --corner CORNER --out
+/tmp/clamp/a6_CORNER`` (extracted core, the other blocks schematic, RTL
+sequencer in d_cosim). The clamp excursion is given for the four wakes in the
+order above, in volts:
+
+=============== ============================= ============================
+Corner          clamp_excursion_v             wake_time (us)
+=============== ============================= ============================
+tt              0.073, 0.068, 0.055, 0.038    7.46, 6.36, 6.49
+ss_cold         0.057, 0.057, 0.068, 0.092    7.45, 7.49, 7.58
+ff_hot          0.083, 0.080, 0.072, 0.139    7.32, 6.68, 6.65
+=============== ============================= ============================
+
+The row misses at ff_hot in the short drop of ``en`` and stands in
+``signoff/pending``.
 
 Design failures
 ---------------
@@ -87,12 +159,28 @@ Design failures
   chain from stage 2's ``inp`` to ``out`` inverts. The stand-in now drives
   ``d1p`` up when ``out`` rises.
 * First sizing, ``blk_stage2`` at ss_cold: a 40u output NMOS gave A3 of
-  21.3 dB. It was widened to 80u, and the replica diode with it.
+  21.3 dB. It was widened to 80u.
+* The replica clamp that came before the servo tied ``in`` to a quarter-scale
+  replica diode. In the whole circuit at tt with the input at 1.3 V (the
+  datasheet's wake curve), ``out`` rose to about 2.2 V for 0.3 us after
+  ``en`` and was then held at 1.35 V, because stage 2 pushes up to 8 uA into
+  ``in`` and the replica could not out-drive it.
+* The servo and the two ceilings tried for the clamp excursion are in the
+  design failures document (sections "The servo clamp slowed the wake", "The
+  output clamp left avdd/2 at a wake" and "The released servo left its
+  reference floating").
 
 Open points
 -----------
 
+* clamp_excursion misses at ff_hot, 0.139 V in the 130 ns drop of ``en``.
+  When ``en`` falls, ``out`` sits at the input level, 0.1 V from avdd/2 at
+  3.6 V, and the ceiling diode pulls ``in`` down by 80 mV, which holds ``out``
+  there through the Miller capacitor instead of letting the load return it.
+  The return of ``en`` adds a step of about 2 ns, to 0.139 V. With the diode
+  kept idle through a short drop, the same wake read 0.102 V, and the first
+  wake then missed at tt and ff_hot. A servo whose tail does not wait for the
+  bias, and which slews ``in`` faster than its present 2 V/us, is the next
+  step.
 * A3 is 23 to 24 dB against about 25 dB planned. A longer output device would
   recover the output resistance at the cost of gate capacitance.
-* The release step is measured with the input at avdd/2 only. The move toward
-  an input far from mid-supply is a wake-up figure of the whole amplifier.

@@ -60,6 +60,7 @@ met or not built yet is in `signoff/pending`.
 | output_swing | at least 1.0 V | 2.15 V (ss_cold, -40 C) | CI run | extracted core |
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | CI run | extracted core |
 | wake_time | at most 10 us | 6.36 us (ss_cold); 5.68 us (tt), 5.59 us (ff_hot) | CI run | extracted core |
+| clamp_excursion (project row) | at most 0.1 V | **unmet**: 0.139 V (ff_hot, after a 130 ns drop of en); 0.073 V (tt), 0.092 V (ss_cold) (`doc/failures.rst`) | `signoff sim ... wake`, not CI | extracted core |
 | bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | CI run | no core |
 | supply_enabled | at most 220 uA | 111.3 uA, tt (149.9 uA at ff_hot, 85 C, not a limit there) | CI run | extracted core |
 | supply_powerdown | at most 0.5 uA | 0.073 uA (ff_hot, 85 C); 0.032 uA (tt, 85 C), 0.023 uA (ss_cold, 85 C) | CI run | extracted core |
