@@ -151,6 +151,22 @@ ff_hot          0.083, 0.080, 0.072, 0.139    7.32, 6.68, 6.65
 The row misses at ff_hot in the short drop of ``en`` and stands in
 ``signoff/pending``.
 
+The other benches that load the output stage, each ``signoff sim
+signoff/anntrim.toml BENCH --corner tt`` with the final clamp (extracted core,
+the other blocks schematic, the supply bench with the gate-level sequencer):
+
+================ ======================================= ===========
+Bench            Figure at tt                            Limit
+================ ======================================= ===========
+gain             94.1 dB (85 C) to 105.1 dB (-40 C)      at least 74
+stability        80.1 deg (-40 C), 80.5 deg (85 C)       at least 55
+swing            2.37 V (-40 C), 2.61 V (85 C)           at least 1.0
+noise            16.8 nV/rtHz at 10 kHz                  stretch, 25
+supply           109.0 uA enabled, 0.035 uA off at 85 C  220, 0.5
+startup          1.38 us from en, 0 after a slow ramp    10
+offset           -0.181 to +0.198 mV trimmed, 30 samples -0.3 to 0.3
+================ ======================================= ===========
+
 Design failures
 ---------------
 
