@@ -73,6 +73,11 @@ by
   ss_bcs_cold, ff_wcs_hot and ff_hot_low, with the block bench that reads its currents
   from ammeters, started at 09:12 UTC.
 
+- ``signoff sim benches/crossings.toml blk_level_down --corner CROSSING --out
+  /tmp/me/x/blk_level_down_CROSSING``, three at a time, for the fail-safe level_down,
+  started at 22:12 UTC on 2026-12-25, and the same for blk_ready with ``--out
+  /tmp/me/y/CROSSING``, started at 22:22 UTC.
+
 Each run folder is ``BUILD/BENCH/CROSSING``. The wake rows come from
 ``signoff sim -j 5 --out /tmp/me/xwake benches/crossings.toml wake`` at the five
 crossings, run on commit 591467b (committed cells, KLU solver) and started at 12:20 UTC on
@@ -80,7 +85,8 @@ crossings, run on commit 591467b (committed cells, KLU solver) and started at 12
 Earlier runs with the sparse solver took up to 27.5 minutes at ss_bcs_cold and gave the
 same figures to 0.01 us on the bias cell before its hysteresis switch was moved.
 
-The offset, chip, supply and ramp benches were not run at the crossings. The offset
+The wake and blk_output_stage rows predate the servo clamp and were not run again with
+it. The offset, chip, supply and ramp benches were not run at the crossings. The offset
 bench is a 30-seed mismatch run of the whole amplifier, the chip bench a trim search
 of nine transients a corner, and the supply and ramp benches simulate the gate-level
 sequencer at about 14 CPU seconds a microsecond (the ramp sequence alone is 94 us).
@@ -197,32 +203,32 @@ from ``/tmp/xm/blkx/spec/blk_input_stage/CROSSING`` on the extracted core.
      - schematic
    * - blk_level_down
      - ff_hot_low
-     - ready_n low while ready, never low at avdd 2.5 V or dvdd 0.8 V, high with avdd absent
-     - ready delay 0.99 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, 7 nA
+     - ready_n low while ready, never low at avdd 2.5 V or dvdd 0.8 V, high with avdd absent from a discharged inner node
+     - ready delay 1.00 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, ready lost 0.32 us, 8.3 nA
      - met
      - schematic
    * - blk_level_down
      - ss_bcs_cold
      - as above
-     - ready delay 1.03 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, 0.008 nA
+     - ready delay 1.06 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, ready lost 0.33 us, 0.094 nA
      - met
      - schematic
    * - blk_level_down
      - ss_bcs_hot
      - as above
-     - ready delay 1.03 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, 0.28 nA
+     - ready delay 1.05 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, ready lost 0.48 us, 0.44 nA
      - met
      - schematic
    * - blk_level_down
      - ff_wcs_hot
      - as above
-     - ready delay 1.46 us, low-supply minima 1.320 V and 0.800 V, absent 1.320 V, 7.8 nA
+     - ready delay 1.49 us, low-supply minima 1.320 V and 0.800 V, absent 1.320 V, ready lost 0.28 us, 11.0 nA
      - met
      - schematic
    * - blk_level_down
      - ff_wcs_cold
      - as above
-     - ready delay 1.35 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, 0.074 nA
+     - ready delay 1.40 us, low-supply minima 1.080 V and 0.800 V, absent 1.080 V, ready lost 0.25 us, 0.58 nA
      - met
      - schematic
    * - blk_input_stage

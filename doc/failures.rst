@@ -376,7 +376,26 @@ at the logic-level flop's clock, at a rising edge (117 us at tt, 137 us at ss_co
 clock was a behavioural source, dvdd times a pulse, through 50 ohm into 1 pF. Copies of
 the two decks ran to their end with a 5 ns step limit and, more cheaply, with the clock
 taken from a kit inverter on dvdd. Fed through 50 ohm, that inverter's input stopped the
-ff_hot run at 83 us in turn, so the pulse source now drives it directly. The logic level moved from
+ff_hot run at 83 us in turn, so the pulse source drove it directly. That ran at the three
+corners, but at four of the five crossings (``signoff sim benches/crossings.toml
+blk_ready``) the run stopped at ``clk`` again, at 17, 121, 129 and 171 us, each time
+outside the 100 us ramp on which the level is read. Fix: a kit nand2 passes the clock
+only from 30 us to 100 us, and the bench then ran to its end at the three corners and
+the five crossings.
+
+The logic level took a drift of the flop for a toggle
+-----------------------------------------------------
+
+Seen: in those crossing runs, ss_bcs_hot (ss devices, bcs passives, 85 C) missed
+ready_failsafe with 0.37 and 0.49 us for the discharged and charged copies, against a
+logic level of 0.110 V. In a copy of that deck writing the waveforms, ``ready_n`` read
+low with dvdd from 0.11 to 0.24 V on the rising 3 us ramps, where neither of the two LV
+inverters drives its output. The flop's ``q`` did not toggle there: it drifted from 0.56
+to 0.09 of dvdd between dvdd 0.09 and 0.17 V while the clock gate's output stayed near
+vss, and it first swung rail to rail at about 0.39 V. Cause: the bench took the first
+crossing of half dvdd by ``q`` for a toggle. Fix: a toggle is a full swing of ``q``,
+from under a tenth of dvdd to over nine tenths or back, and the measure has tests with a
+drift across half, a first rise, a first fall, no toggle and no flop output. The logic level moved from
 0.296 to 0.306 V at tt and from 0.444 to 0.457 V at ss_cold, because the inverter's own
 edges slow down at low dvdd.
 

@@ -64,3 +64,71 @@ def test_logic_level_moves_the_count(tmp_path):
 def test_missing_node_fails(tmp_path):
     with pytest.raises((spice.SimulationError, KeyError)):
         run_measure(tmp_path, SIGNALS.replace("xpg 0 gate\n", ""))
+
+
+# dvdd rises at 12 mV/us from 30 us, so the logic level is 0.012 V a microsecond after it.
+LOGIC_SIGNALS = """\
+vd dvdd 0 pwl(0 0 30u 0 130u 1.2 140u 1.2)
+bstart start 0 v = v(dvdd) - 0.1
+vratio ratio 0 pwl({ratio})
+bq q 0 v = v(dvdd)*v(ratio)
+"""
+
+
+def logic_level_block():
+    text = BENCH.read_text()
+    start = text.index("* LOGIC LEVEL")
+    end = text.index("\n", text.index("meas tran logic_v"))
+    return text[start:end + 1]
+
+
+def run_logic_level(tmp_path, ratio, signals=LOGIC_SIGNALS):
+    deck = tmp_path / "logic_level.sp"
+    deck.write_text(
+        "logic level measure\n" + signals.format(ratio=ratio) + ".control\n"
+        "set num_threads=1\ntran 1n 140u 0 10n\n" + logic_level_block()
+        + 'echo "logic_level_v = $&logic_v"\n.endc\n.end\n')
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    failed = spice.failure(output)
+    if failed:
+        raise spice.SimulationError(failed)
+    return spice.figure(output, "logic_level_v")
+
+
+def toggles(first_us, level):
+    # q as a flop gives it: a full swing every microsecond from first_us to 100 us
+    points = []
+    for step in range(int(100 - first_us)):
+        edge = first_us + step
+        points += [f"{edge}u {level}", f"{edge + 0.01:.2f}u {1 - level}"]
+        level = 1 - level
+    return " ".join(points) + f" 140u {level}"
+
+
+def test_drift_across_half_is_not_a_toggle(tmp_path):
+    # q drifts from 0.6 to 0.05 of dvdd by 50 us, then swings to full at 60 us
+    ratio = "0 0.6 38u 0.6 50u 0.05 " + toggles(60, 0.05)
+    assert run_logic_level(tmp_path, ratio) == pytest.approx(0.360, abs=0.002)
+
+
+def test_first_fall_from_high_counts(tmp_path):
+    ratio = "0 1 " + toggles(70, 1)
+    assert run_logic_level(tmp_path, ratio) == pytest.approx(0.480, abs=0.002)
+
+
+def test_first_rise_from_low_counts(tmp_path):
+    ratio = "0 0 " + toggles(50, 0)
+    assert run_logic_level(tmp_path, ratio) == pytest.approx(0.240, abs=0.002)
+
+
+def test_no_toggle_fails(tmp_path):
+    with pytest.raises((spice.SimulationError, KeyError)):
+        run_logic_level(tmp_path, "0 0.6 38u 0.6 140u 0.3")
+
+
+def test_missing_flop_output_fails(tmp_path):
+    with pytest.raises((spice.SimulationError, KeyError)):
+        run_logic_level(tmp_path, "0 0 140u 0", signals=LOGIC_SIGNALS.replace(
+            "bq q 0 v = v(dvdd)*v(ratio)\n", ""))

@@ -40,11 +40,13 @@ xps2_p s2_p s2_p avdd_on avdd_on sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.6
 xpout_p out_p out_p avdd_on avdd_on sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * LOGIC SWITCHING LEVEL
-* A kit flop of the sequencer's type toggles on a 2 MHz clock from a kit inverter on dvdd.
+* A kit flop of the sequencer's type toggles on a 2 MHz clock from a kit gate on dvdd.
 * The dvdd at its first toggle on the 100 us ramp is the lowest level at which logic acts
-* on ready_n. A behavioural clock source here stopped the transient at a clock edge.
+* on ready_n. The clock runs only from 30 us to 100 us, because its edges elsewhere
+* stopped the transient at some corners and measure nothing.
 vck ck 0 pulse(0 {dvdd} 0.25u 5n 5n 245n 0.5u)
-xckbuf clk ck dvdd 0 sg13g2_inv_1
+vwin window 0 pwl(0 0 30u 0 30.005u {dvdd} 100u {dvdd} 100.005u 0)
+xckgate clk ck window dvdd 0 sg13g2_nand2_1
 xff q clk qn dvdd dvdd 0 sg13g2_dfrbpq_1
 xinv qn q dvdd 0 sg13g2_inv_1
 bhalf half 0 v = 0.5*v(dvdd)
@@ -78,12 +80,24 @@ if tend < 469.9u
 end
 
 * LOGIC LEVEL
+* A toggle is a full swing of q, from under a tenth of dvdd to over nine tenths or back.
+* Below the logic level q drifts with leakage and can cross half of dvdd on its own.
 meas tran t_start when v(start)=0 rise=1 from=30u
-meas tran t_rise when v(q)=v(half) rise=1 from=t_start
-meas tran t_fall when v(q)=v(half) fall=1 from=t_start
-let t_logic = t_rise
-if t_fall < t_rise
-  let t_logic = t_fall
+let q_ratio = v(q)/(v(dvdd) + 1e-3)
+meas tran q_start find q_ratio at=t_start
+meas tran t_low when q_ratio=0.1 fall=1 from=t_start
+meas tran t_high when q_ratio=0.9 rise=1 from=t_start
+meas tran t_up when q_ratio=0.9 rise=1 from=t_low
+meas tran t_down when q_ratio=0.1 fall=1 from=t_high
+let t_logic = t_up
+if t_down < t_up
+  let t_logic = t_down
+end
+if q_start ge 0.9
+  let t_logic = t_low
+end
+if q_start le 0.1
+  let t_logic = t_high
 end
 meas tran logic_v find v(dvdd) at=t_logic
 
