@@ -75,18 +75,18 @@ RUNS = [
         avdd=[(0, 0), (2, 0), (17, 1)], dvdd=[(0, 0), (1, 1)], en=[(0, 1)],
         check_us=2.0, lines="low", switches="off",
         windows=[Window("b", 2.0, 19.0, "avdd up in 15 us, dvdd up, en high")]),
-    Run("cd", "rtl", 16.0,
-        avdd=[(0, 0), (1, 1), (8, 1), (11, 0), (12, 0), (15, 1)], dvdd=[(0, 0), (1, 1)],
+    Run("cd", "rtl", 17.0,
+        avdd=[(0, 0), (1, 1), (9, 1), (12, 0), (13, 0), (16, 1)], dvdd=[(0, 0), (1, 1)],
         en=[(0, 0), (2.05, 0), (2.06, 1)],
-        check_us=8.0, lines="driven", switches="coded",
-        windows=[Window("c", 8.0, 12.0, "avdd down in 3 us, dvdd up, en high, trims driven"),
-                 Window("d", 12.0, 16.0, "avdd up in 3 us after 1 us at 0 V, dvdd up, en high")]),
-    Run("lm", "rtl", 16.0,
-        avdd=[(0, 0), (1, 1), (8, 1), (11, 0), (12, 0), (15, 1)], dvdd=[(0, 0), (1, 1)],
-        en=[(0, 0), (2.05, 0), (2.06, 1), (7.05, 1), (7.06, 0)],
-        check_us=8.0, lines="low", switches="coded",
-        windows=[Window("l", 8.0, 12.0, "avdd down in 3 us, dvdd up, en low, trims latched"),
-                 Window("m", 12.0, 16.0, "avdd up in 3 us after 1 us at 0 V, dvdd up, en low")]),
+        check_us=9.0, lines="driven", switches="coded",
+        windows=[Window("c", 9.0, 13.0, "avdd down in 3 us, dvdd up, en high, trims driven"),
+                 Window("d", 13.0, 17.0, "avdd up in 3 us after 1 us at 0 V, dvdd up, en high")]),
+    Run("lm", "rtl", 17.0,
+        avdd=[(0, 0), (1, 1), (9, 1), (12, 0), (13, 0), (16, 1)], dvdd=[(0, 0), (1, 1)],
+        en=[(0, 0), (2.05, 0), (2.06, 1), (8.05, 1), (8.06, 0)],
+        check_us=9.0, lines="low", switches="coded",
+        windows=[Window("l", 9.0, 13.0, "avdd down in 3 us, dvdd up, en low, trims latched"),
+                 Window("m", 13.0, 17.0, "avdd up in 3 us after 1 us at 0 V, dvdd up, en low")]),
     Run("e", "gates", 11.0,
         avdd=[(0, 0), (1, 1)], dvdd=[(0, 0), (1, 1), (7, 1), (10, 0)],
         en=[(0, 0), (2.05, 0), (2.06, 1)],
@@ -306,9 +306,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(run, folder, header, netlist, sequencer, options):
-    path = folder / f"ramp_{run.name}.sp"
-    table = folder / f"ramp_{run.name}.txt"
+def simulate(run, folder, header, netlist, sequencer, options, attempt=1):
+    stem = f"ramp_{run.name}" + (f"_{attempt}" if attempt > 1 else "")
+    path = folder / f"{stem}.sp"
+    table = folder / f"{stem}.txt"
     table.unlink(missing_ok=True)
     path.write_text(deck(run, header, netlist, sequencer, options))
     session = spice.Session(path, cwd=folder)
@@ -321,7 +322,7 @@ def simulate(run, folder, header, netlist, sequencer, options):
         raise StoppedError(f"run {run.name} stopped{reached} with {options}: {exc}") from None
     finally:
         session.close()
-        (folder / f"ramp_{run.name}.log").write_text("".join(session.log))
+        (folder / f"{stem}.log").write_text("".join(session.log))
     return evaluate(run, table)
 
 
@@ -337,10 +338,10 @@ def last_time(session):
 def measure(run, folder, header, netlist, sequencer):
     """A run's counts, from the first solver setting that gets its transient through."""
     stops = []
-    for options in SOLVERS[run.model]:
+    for attempt, options in enumerate(SOLVERS[run.model], start=1):
         before, started = cpu_seconds(), clock.monotonic()
         try:
-            return simulate(run, folder, header, netlist, sequencer, options)
+            return simulate(run, folder, header, netlist, sequencer, options, attempt)
         except StoppedError as exc:
             stops.append(str(exc))
         finally:

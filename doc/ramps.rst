@@ -31,10 +31,10 @@ Run Window Time (us)    Supplies                             en         State at
 === ====== ============ ==================================== ========== ============================ =====
 a   a      0 to 4       dvdd up in 3 us, avdd absent         tied       all zero                     gates
 b   b      2 to 19      avdd up in 15 us, dvdd up            high       lines low, switches off      RTL
-cd  c      8 to 12      avdd down in 3 us, dvdd up           high       trims driven by a start      RTL
-cd  d      12 to 16     avdd up in 3 us after 1 us at 0 V    high       avdd at 0 V after c          RTL
-lm  l      8 to 12      avdd down in 3 us, dvdd up           low        trims latched by a start     RTL
-lm  m      12 to 16     avdd up in 3 us after 1 us at 0 V    low        avdd at 0 V after l          RTL
+cd  c      9 to 13      avdd down in 3 us, dvdd up           high       trims driven by a start      RTL
+cd  d      13 to 17     avdd up in 3 us after 1 us at 0 V    high       avdd at 0 V after c          RTL
+lm  l      9 to 13      avdd down in 3 us, dvdd up           low        trims latched by a start     RTL
+lm  m      13 to 17     avdd up in 3 us after 1 us at 0 V    low        avdd at 0 V after l          RTL
 e   e      7 to 11      dvdd down in 3 us, avdd up           tied       trims driven by a start      gates
 fg  f      1 to 5       avdd down in 3 us, dvdd absent       tied       trims latched, from .ic      gates
 fg  g      5 to 9       avdd up in 3 us after 1 us at 0 V    tied       avdd at 0 V after f          gates
@@ -45,7 +45,7 @@ ik  k      6 to 10      dvdd up in 3 us after 1 us at 0 V    low        dvdd at 
 
 Tied means that en follows dvdd. A start brings both supplies up from zero in 1 us with
 en low and raises en at 2.05 us. The sequencer then drives the trims once ready has
-passed its synchroniser (by about 5.3 us). In run lm en falls again at 7.05 us, which
+passed its synchroniser (by about 5.3 us). In run lm en falls again at 8.05 us, which
 leaves the trims latched. Runs fg and ik start from an operating point in which ``.ic``
 holds each trim latch (``xchip.xana.xls_*.sa`` and ``.sb``) as coded, with the supplies at
 their starting values. Every other run starts from zero with ``uic``. A dropout window
@@ -121,7 +121,7 @@ sequencer holds the trims for 2048 cycles, far past the window. In each of them 
 been high for more than the enable-age count before the bias reports ready. A sequencer
 whose age count is shorter, or counted from a synchronised en, keeps these windows as
 they are as long as the count ends before ready arrives. Runs cd, lm and e depend on a
-normal start in the other direction: the trims must be driven by 8 us (cd), 7.05 us
+normal start in the other direction: the trims must be driven by 9 us (cd), 8.05 us
 (lm, where en falls) and 7 us (e). With an en synchroniser and the left ladder released
 one cycle before the right, the release moves by about three cycles, which the start
 check will show as a failed run rather than as a count.

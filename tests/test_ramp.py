@@ -142,3 +142,39 @@ def test_figures_only_when_every_run_gives_a_count(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(ramp, "simulate", stopped)
     assert ramp.main() == 1
     assert "changes" not in capsys.readouterr().out
+
+
+def test_a_stopped_run_is_repeated_at_the_next_setting(monkeypatch, tmp_path):
+    run = next(run for run in ramp.RUNS if run.model == "gates")
+    tried = []
+
+    def second_gets_through(run, folder, header, netlist, sequencer, options, attempt):
+        tried.append(options)
+        if attempt == 1:
+            raise ramp.StoppedError("stopped at 1.470 us")
+        return {window.name: 0 for window in run.windows}
+
+    monkeypatch.setattr(ramp, "simulate", second_gets_through)
+    assert ramp.measure(run, tmp_path, "h", "n", "s") == {window.name: 0 for window in run.windows}
+    assert tried == ramp.SOLVERS["gates"]
+
+    def always_stops(*args):
+        raise ramp.StoppedError("stopped")
+
+    monkeypatch.setattr(ramp, "simulate", always_stops)
+    with pytest.raises(ramp.RampError):
+        ramp.measure(run, tmp_path, "h", "n", "s")
+
+
+def test_a_wrong_start_is_not_repeated(monkeypatch, tmp_path):
+    run = next(run for run in ramp.RUNS if run.model == "gates")
+    tried = []
+
+    def wrong_start(*args):
+        tried.append(args)
+        raise ramp.RampError("run e at 7 us: sl5 off")
+
+    monkeypatch.setattr(ramp, "simulate", wrong_start)
+    with pytest.raises(ramp.RampError):
+        ramp.measure(run, tmp_path, "h", "n", "s")
+    assert len(tried) == 1
