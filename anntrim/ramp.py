@@ -64,7 +64,9 @@ class Run:
 
 
 # Supplies start from zero with uic, as a real power-up does, except in the two latched
-# runs, whose operating point holds the trim latches as coded. A normal start raises en
+# runs, whose operating point holds the trim latches as coded. Both of these start with
+# dvdd absent: with dvdd up and en low the operating point failed at ss_cold, in the
+# powered-down bias. A normal start raises en
 # at 2.05 us, after both supplies are up, and the trims are driven by about 5.3 us.
 RUNS = [
     Run("a", "gates", 4.0,
@@ -101,11 +103,12 @@ RUNS = [
         avdd=[(0, 0), (1, 1)], dvdd=[(0, 0), (2, 0), (17, 1)], en=[(0, 1)],
         check_us=2.0, lines="low", switches="off",
         windows=[Window("h", 2.0, 18.0, "dvdd up in 15 us, avdd up, en tied to dvdd")]),
-    Run("ik", "gates", 10.0,
-        avdd=[(0, 1)], dvdd=[(0, 1), (2, 1), (5, 0), (6, 0), (9, 1)], en=[(0, 0)],
-        check_us=2.0, lines="low", switches="coded", latched=True,
-        windows=[Window("i", 2.0, 6.0, "dvdd down in 3 us, avdd up, en low, trims latched"),
-                 Window("k", 6.0, 10.0, "dvdd up in 3 us after 1 us at 0 V, avdd up, en low")]),
+    Run("jik", "gates", 13.0,
+        avdd=[(0, 1)], dvdd=[(0, 0), (1, 0), (4, 1), (5, 1), (8, 0), (9, 0), (12, 1)], en=[(0, 0)],
+        check_us=1.0, lines="low", switches="coded", latched=True,
+        windows=[Window("j", 1.0, 5.0, "dvdd up in 3 us, avdd up, en low, trims latched"),
+                 Window("i", 5.0, 9.0, "dvdd down in 3 us, avdd up, en low, trims latched"),
+                 Window("k", 9.0, 13.0, "dvdd up in 3 us after 1 us at 0 V, avdd up, en low")]),
 ]
 
 

@@ -331,3 +331,25 @@ the first 4,000 took about 2 minutes; a ``.save`` of them all took 61 s on its o
 the time grows with the number of vectors named to print or save; we did not trace it
 further inside ngspice. Fix: the bench writes the operating
 point as an ASCII raw file and reads it in Python, about 2 s (``doc/notes/model.rst``).
+
+The ramp sequence became short windows
+--------------------------------------
+
+Seen: the single 94 us gate-level transient of the old ramp deck stopped before its
+count at every corner (above). Fix: the ramp bench (``anntrim/ramp.py``) runs each
+supply case as its own short run from a defined state, with the RTL sequencer in
+d_cosim where dvdd is steady and the gate-level one where it ramps (``doc/ramps.rst``).
+Three failures of the new bench, each met under ``signoff sim ... ramp``:
+
+- Run a (dvdd up with avdd absent and en tied to dvdd) stopped at 1.47 us at tt, where
+  the sequencer's gates resolve from their undefined power-up values as vvdd passes 0.5
+  to 0.6 V. It ran through at reltol 1e-4, while copies at the ss and ff corners ran
+  through only at 1e-5. Fix: a gate-level run that stops is repeated once at the other
+  tolerance, and the log of each attempt is kept.
+- The two runs that start with the trims latched lost the latched state with ``.ic``
+  and ``uic``, because the supplies stepped to their value in the first time step and the
+  level shifters' imbalance capacitors set every latch to its power-up state. Fix: those
+  runs start from an operating point with ``.ic`` on the latch nodes.
+- At ss_cold, runs e and h stopped at both tolerances, at or just after a clock edge once
+  the bias was starting, with trouble in the detector's pnpMPA (xqa) or at ``clk``. Not
+  fixed: ss_cold has no figure of ramp_changes.

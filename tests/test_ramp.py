@@ -115,7 +115,7 @@ def test_start_state_otherwise_fails():
 
 def test_every_window_lies_in_its_run():
     names = [window.name for run in ramp.RUNS for window in run.windows]
-    assert len(names) == len(set(names)) == 12
+    assert len(names) == len(set(names)) == 13
     for run in ramp.RUNS:
         assert all(0 <= window.start_us < window.stop_us <= run.stop_us for window in run.windows)
         assert run.check_us == run.windows[0].start_us
