@@ -39,16 +39,17 @@ e   e      7 to 11      dvdd down in 3 us, avdd up           tied       trims dr
 fg  f      1 to 5       avdd down in 3 us, dvdd absent       tied       trims latched, from .ic      gates
 fg  g      5 to 9       avdd up in 3 us after 1 us at 0 V    tied       avdd at 0 V after f          gates
 h   h      2 to 18      dvdd up in 15 us, avdd up            tied       lines low, switches off      gates
-ik  i      2 to 6       dvdd down in 3 us, avdd up           low        trims latched, from .ic      gates
-ik  k      6 to 10      dvdd up in 3 us after 1 us at 0 V    low        dvdd at 0 V after i          gates
+jik j      1 to 5       dvdd up in 3 us, avdd up             low        trims latched, from .ic      gates
+jik i      5 to 9       dvdd down in 3 us, avdd up           low        trims latched, after j       gates
+jik k      9 to 13      dvdd up in 3 us after 1 us at 0 V    low        dvdd at 0 V after i          gates
 === ====== ============ ==================================== ========== ============================ =====
 
 Tied means that en follows dvdd. A start brings both supplies up from zero in 1 us with
 en low and raises en at 2.05 us. The sequencer then drives the trims once ready has
 passed its synchroniser (by about 5.3 us). In run lm en falls again at 8.05 us, which
-leaves the trims latched. Runs fg and ik start from an operating point in which ``.ic``
-holds each trim latch (``xchip.xana.xls_*.sa`` and ``.sb``) as coded, with the supplies at
-their starting values. Every other run starts from zero with ``uic``. A dropout window
+leaves the trims latched. Runs fg and jik start from an operating point in which ``.ic``
+holds each trim latch (``xchip.xana.xls_*.sa`` and ``.sb``) as coded, with avdd up and
+dvdd absent. Every other run starts from zero with ``uic``. A dropout window
 shares its run with the down ramp before it, because the up ramp must start from the
 charge that the down ramp left on the latches.
 
@@ -104,14 +105,17 @@ At ss_cold run e stopped at both tolerances, the second time at 2.10 us with tro
 gated domain leaves its undefined state at once, the same cause as in run a. ss_cold has
 no figure for that reason.
 
-Runs fg and ik, the two that start with the trims latched, first started from ``.ic``
+Runs fg and jik, the two that start with the trims latched, first started from ``.ic``
 with ``uic``. With the supplies stepping to their value in the first time step, the
 imbalance capacitor of each level shifter (avdd to sa) set every latch to its power-up
 state, so the start check failed. With an ``.ic`` on the supplies too, the first time
 point failed in the bias's PNP, forward biased by avdd against its grounded base. Both
-runs now start from an operating point with the latch nodes held by ``.ic``, which the
-gate-level sequencer allows there because it sits unpowered (dvdd absent, or en low
-with the header off).
+runs then started from an operating point with the latch nodes held by ``.ic``, which
+the gate-level sequencer allows because it sits unpowered. The dvdd run first started
+there with dvdd up and en low. At ss_cold that operating point failed in every method
+ngspice tries, with a NaN at ``xbias.cmp_mirror`` of the powered-down bias, after
+432 CPU s. It now starts with dvdd absent, as run fg does, and brings dvdd up in window
+j before the down ramp of window i.
 
 Release timing
 --------------
