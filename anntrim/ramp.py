@@ -1,9 +1,10 @@
 """Trim segments through supply ramps, as short whole-circuit windows (python3 -m anntrim.ramp)."""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 import math
+import os
 import pathlib
-import resource
 import sys
 import time as clock
 
@@ -23,12 +24,10 @@ LOW_V = 0.3
 
 # SOLVERS
 # KLU for the RTL runs, because the default sparse solver spends most of each run factoring.
-# The gate-level runs stop with "timestep too small" where many of the sequencer's gates
-# resolve at once: at the trim release, and while vvdd passes 0.5 to 0.6 V on a dvdd ramp.
-# Which tolerance gets through changes with the corner, so a run that stops is repeated
-# at the next setting, and the log names the setting that gave the count.
-SOLVERS = {"rtl": [".option klu"],
-           "gates": [".option reltol=1e-5", ".option reltol=1e-4"]}
+# The gate-level runs keep the default solver at reltol 1e-5, at which the old single ramp
+# deck got through its clock edges at tt and ff_hot. A run that stops is not repeated at
+# another setting: the stop fails the bench.
+SOLVERS = {"rtl": ".option klu", "gates": ".option reltol=1e-5"}
 
 
 class RampError(Exception):
@@ -304,18 +303,33 @@ def evaluate(run, table):
 
 
 # RUNS
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+# At most four runs at once, each ngspice on one thread; ANNTRIM_RAMP_JOBS can lower it.
+JOBS = 4
 
 
-def simulate(run, folder, header, netlist, sequencer, options, attempt=1):
-    stem = f"ramp_{run.name}" + (f"_{attempt}" if attempt > 1 else "")
+def jobs():
+    text = os.environ.get("ANNTRIM_RAMP_JOBS", str(JOBS))
+    if not text.isdigit() or not 1 <= int(text) <= JOBS:
+        raise SystemExit(f"ANNTRIM_RAMP_JOBS is {text!r}, not 1 to {JOBS}")
+    return int(text)
+
+
+def process_cpu_seconds(pid):
+    """User and system time of a live process, from /proc."""
+    fields = pathlib.Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def simulate(run, folder, header, netlist, sequencer):
+    options = SOLVERS[run.model]
+    stem = f"ramp_{run.name}"
     path = folder / f"{stem}.sp"
     table = folder / f"{stem}.txt"
     table.unlink(missing_ok=True)
     path.write_text(deck(run, header, netlist, sequencer, options))
+    started = clock.monotonic()
     session = spice.Session(path, cwd=folder)
+    cpu = None
     try:
         steps = commands(run, table.name)
         session.run(*steps[:2])
@@ -324,8 +338,13 @@ def simulate(run, folder, header, netlist, sequencer, options, attempt=1):
         reached = last_time(session)
         raise StoppedError(f"run {run.name} stopped{reached} with {options}: {exc}") from None
     finally:
+        if session.process.poll() is None:
+            cpu = process_cpu_seconds(session.process.pid)
         session.close()
         (folder / f"{stem}.log").write_text("".join(session.log))
+        spent = "an unread CPU time" if cpu is None else f"{cpu:.0f} CPU s"
+        print(f"ramp: run {run.name} with {options} took {spent}, "
+              f"{clock.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
     return evaluate(run, table)
 
 
@@ -338,30 +357,25 @@ def last_time(session):
         return ""
 
 
-def measure(run, folder, header, netlist, sequencer):
-    """A run's counts, from the first solver setting that gets its transient through."""
-    stops = []
-    for attempt, options in enumerate(SOLVERS[run.model], start=1):
-        before, started = cpu_seconds(), clock.monotonic()
-        try:
-            return simulate(run, folder, header, netlist, sequencer, options, attempt)
-        except StoppedError as exc:
-            stops.append(str(exc))
-        finally:
-            print(f"ramp: run {run.name} with {options} took {cpu_seconds() - before:.0f} CPU s, "
-                  f"{clock.monotonic() - started:.0f} s", file=sys.stderr)
-    raise RampError("; ".join(stops))
-
-
 def main():
     folder, header, netlist = benches.environment()
     sequencer = benches.cosim_sequencer(folder)
+    workers = jobs()
+    started = clock.monotonic()
+
+    # Longest first: the gate-level runs by length, then the RTL ones.
+    order = sorted(RUNS, key=lambda run: (run.model == "gates", run.stop_us), reverse=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = {run.name: pool.submit(simulate, run, folder, header, netlist, sequencer)
+                   for run in order}
     counts, failures = {}, []
     for run in RUNS:
         try:
-            counts.update(measure(run, folder, header, netlist, sequencer))
+            counts.update(pending[run.name].result())
         except RampError as exc:
             failures.append(str(exc))
+    print(f"ramp: {len(RUNS)} runs in {clock.monotonic() - started:.0f} s with {workers} at once",
+          file=sys.stderr)
     for failure in failures:
         print(f"ramp: {failure}", file=sys.stderr)
     if failures:

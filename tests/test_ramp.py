@@ -144,37 +144,28 @@ def test_figures_only_when_every_run_gives_a_count(monkeypatch, capsys, tmp_path
     assert "changes" not in capsys.readouterr().out
 
 
-def test_a_stopped_run_is_repeated_at_the_next_setting(monkeypatch, tmp_path):
-    run = next(run for run in ramp.RUNS if run.model == "gates")
-    tried = []
-
-    def second_gets_through(run, folder, header, netlist, sequencer, options, attempt):
-        tried.append(options)
-        if attempt == 1:
-            raise ramp.StoppedError("stopped at 1.470 us")
-        return {window.name: 0 for window in run.windows}
-
-    monkeypatch.setattr(ramp, "simulate", second_gets_through)
-    assert ramp.measure(run, tmp_path, "h", "n", "s") == {window.name: 0 for window in run.windows}
-    assert tried == ramp.SOLVERS["gates"]
-
-    def always_stops(*args):
-        raise ramp.StoppedError("stopped")
-
-    monkeypatch.setattr(ramp, "simulate", always_stops)
-    with pytest.raises(ramp.RampError):
-        ramp.measure(run, tmp_path, "h", "n", "s")
+def test_runs_at_once_come_from_the_environment(monkeypatch):
+    monkeypatch.delenv("ANNTRIM_RAMP_JOBS", raising=False)
+    assert ramp.jobs() == 4
+    monkeypatch.setenv("ANNTRIM_RAMP_JOBS", "2")
+    assert ramp.jobs() == 2
+    for text in ["0", "5", "two", ""]:
+        monkeypatch.setenv("ANNTRIM_RAMP_JOBS", text)
+        with pytest.raises(SystemExit):
+            ramp.jobs()
 
 
-def test_a_wrong_start_is_not_repeated(monkeypatch, tmp_path):
-    run = next(run for run in ramp.RUNS if run.model == "gates")
-    tried = []
+def test_every_run_gives_its_count_whatever_the_order_of_finishing(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(ramp.benches, "environment", lambda: (tmp_path, "header", "netlist"))
+    monkeypatch.setattr(ramp.benches, "cosim_sequencer", lambda folder: folder / "sequencer")
+    monkeypatch.setenv("ANNTRIM_RAMP_JOBS", "4")
+    counts = {"a": 2, "h": 5}
 
-    def wrong_start(*args):
-        tried.append(args)
-        raise ramp.RampError("run e at 7 us: sl5 off")
+    def count(run, *args):
+        return {window.name: counts.get(window.name, 0) for window in run.windows}
 
-    monkeypatch.setattr(ramp, "simulate", wrong_start)
-    with pytest.raises(ramp.RampError):
-        ramp.measure(run, tmp_path, "h", "n", "s")
-    assert len(tried) == 1
+    monkeypatch.setattr(ramp, "simulate", count)
+    assert ramp.main() == 0
+    printed = capsys.readouterr().out
+    assert "window_a_changes = 2\n" in printed and "window_h_changes = 5\n" in printed
+    assert "changes = 7\n" in printed
