@@ -7,9 +7,12 @@
 + rset5 rset4 rset3 rset2 rset1 rset0 rrst5 rrst4 rrst3 rrst2 rrst1 rrst0
 
 * INPUT BRIDGES
+* One threshold. With a band between two, an edge sampled inside it reads as unknown, and
+* Icarus takes 0 to x and x to 1 as two rising edges, so the enable age counted one clock
+* edge twice and a normal start at ss_cold came out late.
 ain [en clk ready_n trim_sign trim4 trim3 trim2 trim1 trim0]
 + [d_en d_clk d_ready_n d_sign d_t4 d_t3 d_t2 d_t1 d_t0] logic_in
-.model logic_in adc_bridge(in_low={0.45*dvdd} in_high={0.55*dvdd})
+.model logic_in adc_bridge(in_low={0.5*dvdd} in_high={0.5*dvdd})
 
 * RTL
 acore [d_en d_clk d_ready_n d_sign d_t4 d_t3 d_t2 d_t1 d_t0]
