@@ -353,3 +353,64 @@ Three failures of the new bench, each met under ``signoff sim ... ramp``:
 - At ss_cold, runs e and h stopped at both tolerances, at or just after a clock edge once
   the bias was starting, with trouble in the detector's pnpMPA (xqa) or at ``clk``. Not
   fixed: ss_cold has no figure of ramp_changes.
+
+The RTL sequencer counted a clock edge twice
+--------------------------------------------
+
+Seen: at ss_cold the RTL runs cd and lm of the ramp bench failed their start check at
+9 us, because no trim line had been driven (``signoff sim signoff/anntrim.toml ramp
+--corner ss_cold``, extracted input stage and the other blocks from their schematics).
+ready_n fell at 3.52 us, 1.46 us after en, which gives a normal start with the left
+ladder at 6.3 us. Cause: the d_cosim input bridges read unknown between 45 % and 55 % of
+dvdd. Where the solver put a time point inside that band on a clock edge (at 2.30, 3.30,
+4.30 and 6.30 us, from ``eprint`` of the bridges' outputs in a copy of the cd deck),
+Icarus saw 0 to x and then x to 1, which Verilog takes as two rising edges. The enable
+synchroniser and the enable age counted such edges twice, the age reached its limit
+early, the start came out late, and the trims were held for 2048 cycles. At tt and ff_hot the same runs released on the
+expected edges. Fix: the bridges read one threshold at half of dvdd
+(``benches/sequencer_cosim.spice``). The copy of the cd deck at ss_cold then drove the
+left ladder at 6.30 us and the right one at 7.31 us. The gate-level sequencer is not
+affected, and the wake, chip and slow-ramp benches share the bridges.
+
+The gate-level ramp runs stop at ss_cold
+----------------------------------------
+
+Seen: with the sequencer of the two-flop synchronisers and registered lines, the ramp
+bench counted no change in any window at tt and ff_hot, but at ss_cold three gate-level
+runs stopped with "timestep too small" and two failed their start check (``signoff sim
+signoff/anntrim.toml ramp --corner ss_cold``, twice, before and after the bridge fix
+above, with the same result for these runs):
+
+- Run a stopped at 2.066 us, with avdd absent and dvdd at 0.74 V on its way up.
+- Run e stopped at 3.802 us, inside the falling clock edge that follows the fall of
+  ready_n at 3.52 us.
+- Run h stopped at 11.49 us, with dvdd at 0.68 V on its 15 us ramp.
+- Runs fg and jik found no operating point with dvdd absent. Gmin and source stepping
+  failed, and ngspice's transient fallback dropped the ``.ic`` on the latches, which
+  came up in their power-up state. At tt the same operating point needed true gmin
+  stepping.
+
+We followed each stop in hand-edited copies of the bench's decks, run once and not
+kept:
+
+- Run a, with every node saved from 1.95 us: vvdd trails dvdd behind the thick-oxide
+  header, 0.34 V at dvdd 0.70 V, and catches up only as dvdd nears the header's
+  threshold. The gated domain then leaves its undefined state within about 100 ns while
+  vvdd rises from 0.65 V to 0.73 V, and in the last 20 ns the nodes that moved most
+  were inside the flops x67 to x77, with swings of 0.1 to 0.45 V. en_seq gives no hold
+  here, because with en tied to dvdd the enable delay sees no edge.
+- The last step of runs a, e and h names the detector's PNP (xqa), but in run a avdd is
+  absent and the PNP's nodes sit within microvolts of 0 V, and in run e the detector
+  had settled 0.3 us before the stop.
+- Run e with a 1 ns print step and every node saved from 3.75 us ran through 3.9 us, so
+  that stop moves with the solver's step sequence, as the old single deck's stops did.
+- Run jik with the detector's PNP nodes (``stack``, ``stack_mid``) held at avdd in
+  power-down by two minimum PMOS switches, which would give them a driver in place of
+  junction leakage: the operating point still failed gmin stepping. Not kept.
+
+The repeat of a stopped gate-level run at reltol 1e-4 got no run through at ss_cold
+either, and a looser setting is no fix, so a stop now fails the bench at once. Not
+fixed: ss_cold has no figure of ramp_changes. The two circuit causes left to remove are
+the gated domain leaving reset while vvdd trails dvdd (a hold of en_seq until vvdd is
+near dvdd would keep it in reset), and the unpowered dvdd domain with no defined
+operating point at -40 C, which runs fg and jik need for their latched start.
