@@ -4,8 +4,8 @@ Supply ramps
 The ramp bench (``python3 -m anntrim.ramp``, bench ``ramp`` of ``signoff/anntrim.toml``)
 gives the figure of ramp_changes. It runs the whole circuit through each supply case as
 a short window, and every run is its own ngspice transient from a defined state. The
-runs follow one another inside the bench, one ngspice at a time on one thread. The bench
-prints one line a window (``window_b_changes = 0``) and ``changes``, the sum over all
+bench starts up to four runs at once, longest first, each its own ngspice on one thread
+(``ANNTRIM_RAMP_JOBS`` lowers the number). It prints one line a window (``window_b_changes = 0``) and ``changes``, the sum over all
 windows. It exits non-zero and prints no figure when a run fails or stops early, when its
 table of saved vectors is missing, short or garbled, or when a window does not start in
 the state that it needs.
@@ -35,7 +35,7 @@ cd  c      9 to 13      avdd down in 3 us, dvdd up           high       trims dr
 cd  d      13 to 17     avdd up in 3 us after 1 us at 0 V    high       avdd at 0 V after c          RTL
 lm  l      9 to 13      avdd down in 3 us, dvdd up           low        trims latched by a start     RTL
 lm  m      13 to 17     avdd up in 3 us after 1 us at 0 V    low        avdd at 0 V after l          RTL
-e   e      7 to 11      dvdd down in 3 us, avdd up           tied       trims driven by a start      gates
+e   e      9 to 13      dvdd down in 3 us, avdd up           tied       trims driven by a start      gates
 fg  f      1 to 5       avdd down in 3 us, dvdd absent       tied       trims latched, from .ic      gates
 fg  g      5 to 9       avdd up in 3 us after 1 us at 0 V    tied       avdd at 0 V after f          gates
 h   h      2 to 18      dvdd up in 15 us, avdd up            tied       lines low, switches off      gates
@@ -45,9 +45,9 @@ jik k      9 to 13      dvdd up in 3 us after 1 us at 0 V    low        dvdd at 
 === ====== ============ ==================================== ========== ============================ =====
 
 Tied means that en follows dvdd. A start brings both supplies up from zero in 1 us with
-en low and raises en at 2.05 us. The sequencer then drives the trims once ready has
-passed its synchroniser (by about 5.3 us). In run lm en falls again at 8.05 us, which
-leaves the trims latched. Runs fg and jik start from an operating point in which ``.ic``
+en low and raises en at 2.05 us. The sequencer drives the left ladder 3.0 to 4.6 us
+after en and the right ladder one edge later, so both are driven by 7.7 us on a normal
+start. In run lm en falls again at 8.05 us, which leaves the trims latched. Runs fg and jik start from an operating point in which ``.ic``
 holds each trim latch (``xchip.xana.xls_*.sa`` and ``.sb``) as coded, with avdd up and
 dvdd absent. Every other run starts from zero with ``uic``. A dropout window
 shares its run with the down ramp before it, because the up ramp must start from the
@@ -72,69 +72,104 @@ Solver
 ------
 
 The RTL runs use KLU at the project's reltol of 1e-4. The gate-level runs use the default
-sparse solver at reltol 1e-5 with Gear integration. A gate-level run that stops with
-"timestep too small" is repeated once at reltol 1e-4, and the bench's log names the
-setting that gave each count. Every run uses a 10 ns print step and a 200 ns step limit.
+sparse solver at reltol 1e-5 with Gear integration. A run that stops with "timestep too
+small" is not repeated at another setting: the bench fails. Every run uses a 10 ns print
+step and a 200 ns step limit. The bench's log gives each run's CPU and wall time.
 
 Results
 -------
 
-From ``signoff sim signoff/anntrim.toml ramp --corner CORNER --out /tmp/ramp/CORNER``
-on the current design, with the extracted input stage and the other blocks from their
-schematics. CPU is the time of each run's ngspice on one core, and a second figure is a
-repeat after a stop.
+The runs ``tt2``, ``ff_hot2`` and ``ss_cold2`` are ``ANNTRIM_RAMP_JOBS=2 signoff sim
+signoff/anntrim.toml ramp --corner CORNER --out /tmp/ramp/CORNER2`` on the current
+design, with the extracted input stage and the other blocks from their schematics. Each
+ran two runs at once on a machine shared with other work.
 
-RESULTS_TABLE
+====== ===== ======= =====================================================
+Window tt2   ff_hot2 ss_cold2
+====== ===== ======= =====================================================
+a      0     0       stopped at 2.066 us
+b      0     0       0, from the saved table
+c      0     0       0, from the saved table
+d      0     0       0, from the saved table
+l      0     0       0, from the saved table
+m      0     0       0, from the saved table
+e      0     0       stopped at 3.802 us
+f      0     0       start check failed at 1 us, latches in power-up state
+g      0     0       as f
+h      0     0       stopped at 11.489 us
+j      0     0       start check failed at 1 us, latches in power-up state
+i      0     0       as j
+k      0     0       as j
+total  0     0       no figure, the bench exits with 1
+====== ===== ======= =====================================================
+
+At ss_cold the bench prints no figure. The counts of the three RTL runs there come from
+their saved tables, read with the bench's own ``evaluate`` after the run, and are not a
+figure of the row.
+
+CPU seconds of each run's ngspice, and wall time:
+
+============================= ===== ======= ========
+Run                           tt2   ff_hot2 ss_cold2
+============================= ===== ======= ========
+h (gates)                     273   295     106, stopped
+e (gates)                     331   357     176, stopped
+jik (gates)                   253   262     981
+fg (gates)                    148   128     555
+a (gates)                     65    76      62, stopped
+b (RTL)                       23    21      27
+cd (RTL)                      48    45      52
+lm (RTL)                      44    40      47
+total CPU                     1185  1224    2006
+bench wall, two at once       594   619     1087
+``signoff sim`` wall          596   621     1090
+============================= ===== ======= ========
+
+The ``signoff sim`` wall time includes the extraction of the input stage. With four runs
+at once, as in CI, a corner takes about as long as its longest run plus the short ones
+that follow it, about 6 minutes at tt and ff_hot and 17 minutes at ss_cold, where run
+jik alone takes 16 minutes. Earlier runs of the same bench (``/tmp/ramp/tt`` and
+``/tmp/ramp/ff_hot``, before the bridge fix of the RTL runs) counted the same.
 
 Stops
 -----
 
-Run a stopped with "timestep too small" at reltol 1e-5 at tt (1.47 us), and at reltol
-1e-4 in hand-edited copies of its deck with the kit's ss and ff corners (1.97 us and
-0.92 us), in each case with trouble at ``clk`` and dvdd near 0.55 V. We saved every node of the tt run up to its stop. In the last
-20 ns only the sequencer moved: an AND-OR tree of the release count (x56, x57, x62) and
-the enable-age flops (x107 to x109) were resolving from their undefined power-up values,
-with 0.5 V swings, while vvdd passed 0.5 to 0.6 V behind the header. Nothing oscillated.
-The stop time did not move with KLU (1.47 us again), and the same deck ran through with
-avdd up from the start. At reltol 1e-4 the tt deck ran through and the ss and ff copies
-stopped, and at 1e-5 the reverse, so the bench repeats a stopped gate-level run at the
-other tolerance.
-
-At ss_cold run e stopped at both tolerances, the second time at 2.10 us with trouble at
-``clk``. That is where en_seq rises and the header brings vvdd up from zero, so the whole
-gated domain leaves its undefined state at once, the same cause as in run a. ss_cold has
-no figure for that reason.
+With the current sequencer every gate-level run gets through at tt and ff_hot. At
+ss_cold runs a, e and h stop with "timestep too small" (at 2.07 us, 3.80 us and
+11.49 us), and runs fg and jik fail their start check, because their operating point
+with dvdd absent is not found and ngspice's transient fallback drops the ``.ic`` on the
+latches. The design failures note ("The gate-level ramp runs stop at ss_cold") gives
+what we found behind each stop. In short, vvdd trails dvdd behind the thick-oxide
+header at ss_cold, so during a dvdd ramp with en tied to dvdd the gated domain leaves
+its undefined state late and at once, and the unpowered dvdd domain has no defined
+operating point at -40 C. The stop in run e moved with the print step in a copy of its
+deck. ss_cold has no figure for these reasons.
 
 Runs fg and jik, the two that start with the trims latched, first started from ``.ic``
 with ``uic``. With the supplies stepping to their value in the first time step, the
 imbalance capacitor of each level shifter (avdd to sa) set every latch to its power-up
 state, so the start check failed. With an ``.ic`` on the supplies too, the first time
 point failed in the bias's PNP, forward biased by avdd against its grounded base. Both
-runs then started from an operating point with the latch nodes held by ``.ic``, which
-the gate-level sequencer allows because it sits unpowered. The dvdd run first started
-there with dvdd up and en low. At ss_cold that operating point failed in every method
-ngspice tries, with a NaN at ``xbias.cmp_mirror`` of the powered-down bias, after
-432 CPU s. It now starts with dvdd absent, as run fg does, and brings dvdd up in window
-j before the down ramp of window i.
+runs therefore start from an operating point with the latch nodes held by ``.ic``,
+which the gate-level sequencer allows because it sits unpowered. Both start with dvdd
+absent, because with dvdd up and en low that operating point failed at ss_cold in the
+powered-down bias. Run jik brings dvdd up in window j before the down ramp of window i.
 
 Release timing
 --------------
 
 Windows b, d and h count no change only because ready comes late after en, so the
-sequencer holds the trims for 2048 cycles, far past the window. In each of them en has
-been high for more than the enable-age count before the bias reports ready. A sequencer
-whose age count is shorter, or counted from a synchronised en, keeps these windows as
-they are as long as the count ends before ready arrives. Runs cd, lm and e depend on a
-normal start in the other direction: the trims must be driven by 9 us (cd), 8.05 us
-(lm, where en falls) and 7 us (e). With an en synchroniser and the left ladder released
-one cycle before the right, the release moves by about three cycles, which the start
-check will show as a failed run rather than as a count.
+sequencer holds the trims for 2048 cycles, far past the window. In each of them the
+enable age has reached its limit of 3 edges before the bias reports ready. Runs cd, lm
+and e depend on a normal start in the other direction: the trims must be driven by 9 us
+(cd and e) and by 8.05 us (lm, where en falls). The start check shows a late release as
+a failed run rather than as a count.
 
 Slow ramps
 ----------
 
-At the tolerance it needs, the gate-level circuit costs 14 to 20 CPU seconds a simulated
-microsecond, so the ramp bench stops at 15 us ramps. The slowest ramp that the
+At reltol 1e-5 the gate-level circuit costs 16 to 29 CPU seconds a simulated microsecond
+at tt and ff_hot, and run jik took 75 at ss_cold, so the ramp bench stops at 15 us ramps. The slowest ramp that the
 specification allows is 1 ms. While dvdd is steady the RTL sequencer in d_cosim behaves
 as the gate-level one does, so ``make ramp-slow`` runs 1 ms avdd ramps on the whole
 circuit with the RTL sequencer (``benches/ramp_slow.sp``, configuration
@@ -165,6 +200,10 @@ ss_cold  0      0      0      0      driven and then latched as coded
 In both runs sl4 read avdd and sr5 0 V at 3.1 ms, once the trims were driven, and sl4
 still read avdd at 5.65 ms, after the start that latched them. Each corner took 29 minutes
 on one core with KLU, against 35 to 50 minutes with the default sparse solver.
+
+These slow-ramp figures come from the earlier sequencer (one synchroniser and
+combinational trim lines) and the earlier input bridges, and have not been repeated
+with the current ones.
 
 What is still not simulated: 1 ms ramps of dvdd, where the RTL in d_cosim keeps its state
 while a real sequencer would lose it, and the gate-level sequencer through any 1 ms ramp.
