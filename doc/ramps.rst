@@ -5,8 +5,8 @@ The ramp bench (``python3 -m anntrim.ramp``, bench ``ramp`` of ``signoff/anntrim
 gives the figure of ramp_changes. It runs the whole circuit through each supply case as
 a short window, and every run is its own ngspice transient from a defined state. The
 bench starts up to four runs at once, longest first, each its own ngspice on one thread
-(``ANNTRIM_RAMP_JOBS`` lowers the number). It prints one line a window (``window_b_changes = 0``) and ``changes``, the sum over all
-windows. It exits non-zero and prints no figure when a run fails or stops early, when its
+(``ANNTRIM_RAMP_JOBS`` lowers the number). It prints one line a window
+(``window_b_changes = 0``) and ``changes``, the sum over all windows. It exits non-zero and prints no figure when a run fails or stops early, when its
 table of saved vectors is missing, short or garbled, or when a window does not start in
 the state that it needs.
 

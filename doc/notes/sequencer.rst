@@ -274,6 +274,7 @@ The gate-level sequencer costs more to simulate
 Checks not made
 ---------------
 
-- The whole-circuit ramp bench was not run with this sequencer.
+- The whole-circuit ramp bench counts no change at tt and ff_hot with this sequencer and
+  has no figure at ss_cold (Supply ramps, Results).
 - The dvdd ramps of the enable-age table were simulated at two ramp times at ff_hot only,
   at one clock phase each.
