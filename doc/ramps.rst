@@ -201,9 +201,11 @@ In both runs sl4 read avdd and sr5 0 V at 3.1 ms, once the trims were driven, an
 still read avdd at 5.65 ms, after the start that latched them. Each corner took 29 minutes
 on one core with KLU, against 35 to 50 minutes with the default sparse solver.
 
-These slow-ramp figures come from the earlier sequencer (one synchroniser and
-combinational trim lines) and the earlier input bridges, and have not been repeated
-with the current ones.
+We repeated the run with the current sequencer and the one-threshold input bridges
+(``signoff sim -j 2 --out /tmp/ramp/rslow benches/ramp_slow.toml ramp_slow --corner
+tt,ss_cold``, same design view). It again counted 0 in each of the four windows at both
+corners. sl4 read avdd and sr5 0 V at 3.1 ms, and sl4 still read avdd after the latching
+start. Both corners took about 23 minutes, side by side.
 
 What is still not simulated: 1 ms ramps of dvdd, where the RTL in d_cosim keeps its state
 while a real sequencer would lose it, and the gate-level sequencer through any 1 ms ramp.
