@@ -387,10 +387,10 @@ bench.
 
 Wake-up from power-down after an enabled period, ``en`` 50 ns after a clock edge, input at
 1.3 V, with the RTL sequencer in d_cosim (run ``build/plots/wake``, bench plot_wake, tt). The
-clamp trace is the level-shifted clamp on the avdd side. The curve was drawn with the
-earlier replica clamp and has not been redrawn for the servo clamp. With the replica,
-``out`` rose to about 2.2 V for 0.3 us as the bias started and was then held at 1.35 V
-instead of near avdd/2. The servo clamp's figures are in the table under Operation.
+clamp trace is the level-shifted clamp on the avdd side. The servo holds ``out`` within
+about 70 mV of avdd/2 (1.65 V) until the release 6.0 us after ``en``, and the output is
+within 0.5 mV of its final value at 7.46 us. The curve was drawn with the servo clamp and
+the single-threshold d_cosim bridges.
 
 .. image:: plots/wake.png
    :width: 600

@@ -248,6 +248,112 @@ pull-up to sink ratio of the new ready path, the trim lines with dvdd absent (at
 0.42 V with the pull-downs unpowered), the detectors' window, short en pulses and the
 power-down current, and found nothing there.
 
-REVIEW_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ready_n reads ready while avdd is absent. level_down alone, avdd and
+       ready_bias at 0 V, dvdd ramped to full in 3 us: ``ready_n`` at 0.00001 to
+       0.16 V at 1.5 us (dvdd 0.54 to 0.66 V) at all three corners, from a charged
+       and a discharged inner node. The ff_hot and ss_cold stops of the old ramp
+       bench sat in this window.
+     - serious
+     - The ready path is fail-safe: ``sense`` is pulled up on dvdd and means not
+       ready, and only an HV NMOS driven from the bias can pull it low (Level
+       down).
+     - blk_ready, row ready_failsafe at every corner; blk_level_down.
+   * - 2
+     - The ramp bench stops with "timestep too small" before its count at every
+       corner (tt 34.3 us at the trim release, where all twelve shifters switched on
+       one edge, ff_hot 1.3 us and ss_cold 2.17 us in the dvdd ramp).
+     - serious
+     - The ladders are released one edge apart, so at most six shifters switch on an
+       edge. The bench runs the cases as short windows, each from a defined state,
+       with the RTL sequencer in d_cosim where dvdd is steady and the gate-level
+       sequencer only where dvdd ramps (Supply ramps).
+     - ramp bench, row ramp_changes at every corner.
+   * - 3
+     - Sequencer hazards: ``clk & en`` cuts a runt clock pulse on an ``en`` edge
+       while the clock is high; ``en`` and ``ready_n`` release the resets with no
+       synchroniser; the trim lines are combinational and can glitch onto a set
+       input.
+     - major
+     - Kit clock gates (sg13g2_lgcp_1) on the idle banks, two-flop reset
+       synchronisers with asynchronous assertion and release at an edge, and
+       registered lines and clamp request (Sequencer).
+     - logic bench: en at every nanosecond of the clock period, and every line
+       change away from 0 timed to a rising edge; flow rows.
+   * - 4
+     - The output while clamped: ``out`` rose from 1.65 V to about 2.2 V for 0.3 us
+       after en and was then held at 1.35 V, not at avdd/2, until the release.
+     - major
+     - The clamp level is avdd/2, defined in the datasheet, and a servo holds
+       ``out`` there (Output stage).
+     - wake bench, row clamp_excursion at every corner.
+   * - 5
+     - The fail-safe ready path without a capacitor still reads ready on a rising
+       dvdd. On 3 us ramps ``sense`` lagged dvdd by 0.73, 0.77 and 0.67 V at tt,
+       ss_cold and ff_hot, while the kit's flop already captures from 0.35, 0.50
+       and 0.20 V of dvdd.
+     - serious
+     - 54 fF of cap_cmim from dvdd to ``sense``, which the sink clears in well under
+       the bias's start-up.
+     - blk_ready, discharged copy; ready delay in blk_level_down.
+   * - 6
+     - A rule that counts every switch change would count the loss of power
+       itself: with avdd falling or absent the switches' gates fall with it.
+     - major
+     - A change counts only where the later sample has avdd at 1.0 V or more, so a
+       latch that powers up wrong counts and the loss of avdd does not.
+     - ramp bench, its tests (tests/test_ramp.py) and windows c, f and l.
+   * - 7
+     - The enable age let the trims release during a dvdd ramp with ``en`` tied to
+       dvdd: on a 15 us ramp at ff_hot the age at ready was about 6 against an
+       AgeLimit of 7, so the ladders were driven at 13 to 14 us while dvdd still
+       ramped.
+     - major
+     - The age counts from the synchronised ``en`` and saturates at AgeLimit 3, so
+       a ramp either starts late or releases after it has ended (Sequencer, Enable
+       age).
+     - logic bench; ramp windows a and h (en tied, dvdd up in 3 and 15 us). The
+       ramp times between 6.5 and 7.0 us at ff_hot are not closed by simulation.
+   * - 8
+     - The clamp candidates of the plan miss 0.1 V: a static error of -0.12 V, and
+       stage 2 can push plus or minus 8 uA into the output node at 5.2 mV/uA, which
+       gives +0.15 and -0.40 V.
+     - major
+     - A servo on a 40 uA tail, five times what stage 2 can push, drives the output
+       device's gate to hold ``out`` at a mid-supply tap.
+     - wake bench, row clamp_excursion. Met at tt and ss_cold, missed at ff_hot
+       after three recorded attempts (pending).
+   * - 9
+     - Disconnecting stage 2 while clamped winds up the Miller capacitor, so the
+       release would kick ``out``.
+     - major
+     - Stage 2 stays connected, and the servo keeps the Miller capacitor at the
+       working gate level through the clamp.
+     - blk_output_stage release step; wake_time.
+   * - 10
+     - The CPU cost: the gate-level sequencer on its switched rail takes about 17.7
+       CPU s a simulated microsecond, so one long whole-circuit ramp transient cannot
+       fit in CI.
+     - major
+     - Short windows, the RTL in d_cosim where dvdd is steady, clock gates on the
+       idle banks of the sequencer, and up to four runs at once.
+     - ramp bench time in the CI run.
+   * - 11
+     - A window that starts in the middle of operation has no defined sequencer
+       state.
+     - minor
+     - Every run starts from power-up, or from an operating point with the trim
+       latches set by ``.ic`` while the sequencer is unpowered, and each run checks
+       its lines and switches at its start.
+     - ramp bench start checks, which fail the bench when a start is wrong.
 
 FIGURES_AFTER
