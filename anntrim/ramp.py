@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import sys
+import threading
 import time as clock
 
 from anntrim import benches, spice, trim
@@ -36,6 +37,10 @@ class RampError(Exception):
 
 class StoppedError(RampError):
     """ngspice stopped the transient or reported a failure."""
+
+
+class AbandonedError(RampError):
+    """A run cut short or never started, because another run had already failed."""
 
 
 # WINDOW TABLE
@@ -320,7 +325,33 @@ def process_cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def simulate(run, folder, header, netlist, sequencer):
+class Halt:
+    """Ends the runs still going once one run has failed, since the bench then gives no figure."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.sessions = set()
+        self.failed = False
+
+    def add(self, session):
+        with self.lock:
+            self.sessions.add(session)
+            return not self.failed
+
+    def remove(self, session):
+        with self.lock:
+            self.sessions.discard(session)
+
+    def stop(self):
+        with self.lock:
+            self.failed = True
+            for session in self.sessions:
+                if session.process.poll() is None:
+                    session.process.terminate()
+
+
+def simulate(run, folder, header, netlist, sequencer, halt=None):
+    halt = halt or Halt()
     options = SOLVERS[run.model]
     stem = f"ramp_{run.name}"
     path = folder / f"{stem}.sp"
@@ -331,13 +362,18 @@ def simulate(run, folder, header, netlist, sequencer):
     session = spice.Session(path, cwd=folder)
     cpu = None
     try:
+        if not halt.add(session):
+            raise AbandonedError(f"run {run.name} not run, after another run failed")
         steps = commands(run, table.name)
         session.run(*steps[:2])
         session.run(*steps[2:])
     except spice.SimulationError as exc:
+        if halt.failed:
+            raise AbandonedError(f"run {run.name} ended, after another run failed") from None
         reached = last_time(session)
         raise StoppedError(f"run {run.name} stopped{reached} with {options}: {exc}") from None
     finally:
+        halt.remove(session)
         if session.process.poll() is None:
             cpu = process_cpu_seconds(session.process.pid)
         session.close()
@@ -346,6 +382,18 @@ def simulate(run, folder, header, netlist, sequencer):
         print(f"ramp: run {run.name} with {options} took {spent}, "
               f"{clock.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
     return evaluate(run, table)
+
+
+def attempt(run, halt, *args):
+    if halt.failed:
+        raise AbandonedError(f"run {run.name} not run, after another run failed")
+    try:
+        return simulate(run, *args, halt=halt)
+    except AbandonedError:
+        raise
+    except RampError:
+        halt.stop()
+        raise
 
 
 def last_time(session):
@@ -365,20 +413,26 @@ def main():
 
     # Longest first: the gate-level runs by length, then the RTL ones.
     order = sorted(RUNS, key=lambda run: (run.model == "gates", run.stop_us), reverse=True)
+    halt = Halt()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        pending = {run.name: pool.submit(simulate, run, folder, header, netlist, sequencer)
+        pending = {pool.submit(attempt, run, halt, folder, header, netlist, sequencer): run
                    for run in order}
-    counts, failures = {}, []
-    for run in RUNS:
+    counts, failures, abandoned = {}, [], []
+    for future, run in pending.items():
         try:
-            counts.update(pending[run.name].result())
+            counts.update(future.result())
+        except AbandonedError:
+            abandoned.append(run.name)
         except RampError as exc:
             failures.append(str(exc))
     print(f"ramp: {len(RUNS)} runs in {clock.monotonic() - started:.0f} s with {workers} at once",
           file=sys.stderr)
     for failure in failures:
         print(f"ramp: {failure}", file=sys.stderr)
-    if failures:
+    if abandoned:
+        print(f"ramp: runs {', '.join(sorted(abandoned))} ended or not run after the failure",
+              file=sys.stderr)
+    if failures or abandoned:
         return 1
     for run in RUNS:
         for window in run.windows:

@@ -159,8 +159,8 @@ in the last 10 ns without a rising swing. A diagnostic copy with the header repl
 0 V source, so that the sequencer sits on dvdd itself as before, ran through 41 us at tt,
 past the trim release, and through 5 us at ff_hot. With a 1 ohm resistor in place of the
 header it also ran through 41 us at tt, but stopped at 1.3 us at ff_hot. So the switched
-rail is what tips the solver, and no oscillation or race was seen behind it. ramp_changes stays pending with
-no figure at any corner. The 2 pF capacitor on vvdd is kept, because it also holds the
+rail is what tips the solver, and no oscillation or race was seen behind it. ramp_changes stayed pending with
+no figure at any corner until the bench was split into short windows (below). The 2 pF capacitor on vvdd is kept, because it also holds the
 rail at a clock edge, where the review of the power gate saw a droop of about 0.1 V.
 
 Power-down current over its limit at ff_hot
@@ -198,8 +198,10 @@ in the same one-off deck the shifter then powers up low after a 1 us dropout for
 up-ramps of 3 us, 30 us and 1 ms at tt, and for 3 us and 1 ms at ss_cold and ff_hot.
 The level-shifter block bench gained the dropout case (``signoff sim ...
 blk_level_shifter`` at its three corners: out 0 V after it, peak 0.10 to 0.29 V during
-the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns), and the ramp bench then counted
-no change at tt and ff_hot (``signoff sim ... ramp`` and ``.ci/run``).
+the ramp; set delay 0.8 to 1.7 ns, reset 12 to 14 ns), and the old single ramp deck then
+counted no change at tt and ff_hot under ``signoff sim ... ramp``. No CI run showed that
+count, because in CI the deck stopped before it at every corner once the power gate was
+built.
 
 The wake bench started from a fallback operating point
 ------------------------------------------------------
@@ -482,7 +484,7 @@ through leakage. Fix: a minimum NMOS holds ``ref`` at vss while the clamp is off
 tried holding the servo's tail and output at vss in the same way. The gain bench then ran,
 but every wake started with the servo discharged and the clamp excursion at tt rose to
 0.128, 0.128, 0.099 and 0.098 V, so only ``ref`` is held.
-=======
+
 The ramp sequence became short windows
 --------------------------------------
 
@@ -495,8 +497,9 @@ Three failures of the new bench, each met under ``signoff sim ... ramp``:
 - Run a (dvdd up with avdd absent and en tied to dvdd) stopped at 1.47 us at tt, where
   the sequencer's gates resolve from their undefined power-up values as vvdd passes 0.5
   to 0.6 V. It ran through at reltol 1e-4, while copies at the ss and ff corners ran
-  through only at 1e-5. Fix: a gate-level run that stops is repeated once at the other
-  tolerance, and the log of each attempt is kept.
+  through only at 1e-5. First fix: a gate-level run that stops was repeated once at the
+  other tolerance. That is a looser setting rather than a fix, and it got no run through
+  at ss_cold, so it was dropped, and a stopped run now fails the bench.
 - The two runs that start with the trims latched lost the latched state with ``.ic``
   and ``uic``, because the supplies stepped to their value in the first time step and the
   level shifters' imbalance capacitors set every latch to its power-up state. Fix: those

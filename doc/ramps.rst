@@ -8,7 +8,8 @@ bench starts up to four runs at once, longest first, each its own ngspice on one
 (``ANNTRIM_RAMP_JOBS`` lowers the number). It prints one line a window
 (``window_b_changes = 0``) and ``changes``, the sum over all windows. It exits non-zero and prints no figure when a run fails or stops early, when its
 table of saved vectors is missing, short or garbled, or when a window does not start in
-the state that it needs.
+the state that it needs. Once one run has failed, the bench ends the runs still going and
+starts no more, since it can no longer give a figure.
 
 The whole circuit is on transistors in every run: the extracted input stage, the other
 blocks from their schematics, and the power gate's always-on cells as kit cells. The

@@ -126,7 +126,7 @@ def test_figures_only_when_every_run_gives_a_count(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(ramp.benches, "environment", lambda: (tmp_path, "header", "netlist"))
     monkeypatch.setattr(ramp.benches, "cosim_sequencer", lambda folder: folder / "sequencer")
 
-    def counts(run, *args):
+    def counts(run, *args, **options):
         return {window.name: 1 if window.name == "d" else 0 for window in run.windows}
 
     monkeypatch.setattr(ramp, "simulate", counts)
@@ -134,7 +134,7 @@ def test_figures_only_when_every_run_gives_a_count(monkeypatch, capsys, tmp_path
     printed = capsys.readouterr().out
     assert "window_d_changes = 1\n" in printed and "changes = 1\n" in printed
 
-    def stopped(run, *args):
+    def stopped(run, *args, **options):
         if run.name == "e":
             raise ramp.RampError("run e stopped at 5.000 us: timestep too small")
         return counts(run)
@@ -161,7 +161,7 @@ def test_every_run_gives_its_count_whatever_the_order_of_finishing(monkeypatch, 
     monkeypatch.setenv("ANNTRIM_RAMP_JOBS", "4")
     counts = {"a": 2, "h": 5}
 
-    def count(run, *args):
+    def count(run, *args, **options):
         return {window.name: counts.get(window.name, 0) for window in run.windows}
 
     monkeypatch.setattr(ramp, "simulate", count)
@@ -169,3 +169,48 @@ def test_every_run_gives_its_count_whatever_the_order_of_finishing(monkeypatch, 
     printed = capsys.readouterr().out
     assert "window_a_changes = 2\n" in printed and "window_h_changes = 5\n" in printed
     assert "changes = 7\n" in printed
+
+
+def test_a_failure_ends_the_bench_without_the_runs_after_it(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(ramp.benches, "environment", lambda: (tmp_path, "header", "netlist"))
+    monkeypatch.setattr(ramp.benches, "cosim_sequencer", lambda folder: folder / "sequencer")
+    monkeypatch.setenv("ANNTRIM_RAMP_JOBS", "1")
+    order = sorted(ramp.RUNS, key=lambda run: (run.model == "gates", run.stop_us), reverse=True)
+    started = []
+
+    def second_fails(run, *args, **options):
+        started.append(run.name)
+        if run.name == order[1].name:
+            raise ramp.StoppedError(f"run {run.name} stopped at 2.000 us")
+        return {window.name: 0 for window in run.windows}
+
+    monkeypatch.setattr(ramp, "simulate", second_fails)
+    assert ramp.main() == 1
+    assert started == [order[0].name, order[1].name]
+    captured = capsys.readouterr()
+    assert "changes" not in captured.out
+    assert f"run {order[1].name} stopped at 2.000 us" in captured.err
+    assert "ended or not run after the failure" in captured.err
+
+
+def test_halt_ends_a_live_session_and_refuses_new_ones():
+    class Process:
+        def __init__(self):
+            self.ended = False
+
+        def poll(self):
+            return 0 if self.ended else None
+
+        def terminate(self):
+            self.ended = True
+
+    class Session:
+        def __init__(self):
+            self.process = Process()
+
+    halt = ramp.Halt()
+    live = Session()
+    assert halt.add(live)
+    halt.stop()
+    assert live.process.ended and halt.failed
+    assert not halt.add(Session())

@@ -14,7 +14,8 @@ each step is about 0.43 mV at 27 C.
 A second stage (degenerated PMOS pair, low-voltage cascode mirror, 20 pF Miller
 capacitor) and a class-A output stage follow. A sequencer on the logic supply enables
 the bias, drives the trim latches once the bias reports good supplies, and then
-releases the output clamp. Its supply is switched off with en by a thick-oxide PMOS
+releases the output clamp. Only a device biased from avdd can report ready, so with avdd
+absent or the bias off the sequencer reads not ready at any dvdd. Its supply is switched off with en by a thick-oxide PMOS
 header, and a few always-on cells hold the clamp and every trim line in power-down.
 
 ```
@@ -110,8 +111,8 @@ Verilog-A model, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock
 OpenROAD-flow-scripts under `$FLOW_HOME` (platform ihp-sg13g2), KLayout with its Python
 module, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`, the project's
 sign-off tool. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is
-signed off. While ramp_changes has no figure, the run ends SIGNOFF OPEN at best, with every
-open item in `signoff/pending`.
+signed off. While a row stands in `signoff/pending`, the run ends SIGNOFF OPEN at best, with
+every open item listed there.
 
 ## Repository
 
