@@ -75,10 +75,13 @@ xmmb so sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.
 * about 1 mV while it settles.
 xmso in clamp_local so vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; tens of mV at the 40 uA tail
 
-* REFERENCE REST
-* Once released, ref is held at vss. Left floating it reaches vss only through leakage, and
-* the operating point of the running amplifier failed at -40 C.
+* REFERENCE AND SERVO REST
+* Once released, ref, the servo's tail and its output are held at vss. Left floating they
+* reach a level only through leakage, and the operating point of the running amplifier
+* failed at -40 C (ref at tt, the tail and output at ss).
 xmrr ref clamp_local_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, ref carries no current
+xmtr tail clamp_local_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, the tail switch is off
+xmor so clamp_local_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum, the output switch is off
 
 * REFERENCE DIVIDER
 * 25 kohm at the tap, so that the kick of the servo tail through the pair's gate capacitance

@@ -69,20 +69,20 @@ The table gives the largest distance of ``out`` from avdd/2 between ``en`` and t
 (row clamp_excursion, at most 0.1 V) and the time to within 0.5 mV of the final value, over
 the wakes of the wake bench: the first after power-up and one after 10 us of power-down with
 the input at 1.3 V, one at 1.7 V, and one after a 130 ns drop of ``en`` at 1.7 V. The figures
-come from ``signoff sim signoff/anntrim.toml wake --corner CORNER --out /tmp/clamp/a6_CORNER``
+come from ``signoff sim signoff/anntrim.toml wake --corner CORNER --out /tmp/me/w/wake_CORNER``
 (extracted core, the other blocks schematic, RTL sequencer in d_cosim).
 
 ========= ========================= ======================
 Corner    Clamp excursion (V)       Enable to 0.5 mV (us)
 ========= ========================= ======================
-tt        0.038 to 0.073            6.36 to 7.46
-ss_cold   0.057 to 0.092            7.45 to 7.58
-ff_hot    0.072 to 0.139            6.65 to 7.32
+tt        0.098 to 0.128            6.41 to 7.46
+ss_cold   0.096 to 0.119            7.45 to 7.57
+ff_hot    0.134 to 0.140            6.67 to 7.32
 ========= ========================= ======================
 
-At ff_hot the short drop of ``en`` misses the clamp excursion row with 0.139 V. While ``en``
-is low the output is high-impedance and still 0.1 V from avdd/2, and the clamp's gate
-ceiling holds it there through the Miller capacitor. The row stands in ``signoff/pending``.
+The clamp excursion row is missed at every corner and stands in ``signoff/pending``. The
+servo's tail and output are held at vss while the amplifier runs, so that its operating
+point is defined, and each wake starts with the servo discharged.
 
 A code c from -31 to +31 leaves 31 - c units in the left ladder and 31 + c in the right one.
 The input offset rises with the code by about 0.43 mV a step at 27 C. The production trim

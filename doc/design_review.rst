@@ -330,8 +330,10 @@ power-down current, and found nothing there.
      - major
      - A servo on a 40 uA tail, five times what stage 2 can push, drives the output
        device's gate to hold ``out`` at a mid-supply tap.
-     - wake bench, row clamp_excursion. Met at tt and ss_cold, missed at ff_hot
-       after three recorded attempts (pending).
+     - wake bench, row clamp_excursion. Missed at every corner after four recorded
+       attempts (pending). The best attempt met tt and ss_cold, but left the
+       released servo floating, and the running amplifier then had no operating
+       point at ss and -40 C.
    * - 9
      - Disconnecting stage 2 while clamped winds up the Miller capacitor, so the
        release would kick ``out``.

@@ -462,8 +462,9 @@ less time before ``en`` to pull ``in`` down, and with the diode idle the short d
 ends 0.1 V off at ff_hot, because the load's 0.2 us time constant returns only part of the
 distance in 130 ns and the Miller-coupled gate kicks ``out`` back at the return.
 
-After three attempts the row stays in ``signoff/pending``. The tree keeps attempt 2,
-which meets the row at tt and ss_cold and misses only the short drop at ff_hot. With the
+After three attempts the row stays in ``signoff/pending``. The tree kept attempt 2,
+which meets the row at tt and ss_cold and misses only the short drop at ff_hot, until the
+operating-point fix of the next section moved it. With the
 reference rest of the next section it reads 0.073, 0.068, 0.055 and 0.038 V at tt, 0.057,
 0.057, 0.068 and 0.092 V at ss_cold, and 0.083, 0.080, 0.072 and 0.139 V at ff_hot. Attempt
 3's ff_hot figure is lower but it misses the first wake, which every power-up has, at tt
@@ -483,7 +484,21 @@ meets only the servo pair's gate and the two open divider switches, so it reache
 through leakage. Fix: a minimum NMOS holds ``ref`` at vss while the clamp is off. We also
 tried holding the servo's tail and output at vss in the same way. The gain bench then ran,
 but every wake started with the servo discharged and the clamp excursion at tt rose to
-0.128, 0.128, 0.099 and 0.098 V, so only ``ref`` is held.
+0.128, 0.128, 0.099 and 0.098 V, so at first only ``ref`` was held.
+
+That was not enough. In the clean-clone CI run of commit cd09b07, the gain bench at
+ss_cold and -40 C read -294.8 dB at its third output level, where gmin and source
+stepping failed and the transient fallback left the servo's tail and output at about
+1.06 V. In a copy of that deck the operating point showed them with no path but
+leakage. The ramp bench's two runs that start from an operating point with dvdd absent
+lost their latched start at tt in the same CI run. Fix: the tail and the output are held
+at vss as well while the clamp is off. The gain bench then met its row at tt, ss_cold
+and ff_hot without the transient fallback, and the swing bench at ss_cold did too
+(``signoff sim ... gain`` and ``swing``, ``--out /tmp/me/w/BENCH_CORNER``). The wake
+bench then read 0.128, 0.128, 0.099 and 0.098 V at tt, 0.119, 0.119, 0.096 and 0.098 V
+at ss_cold, and 0.140, 0.140, 0.134 and 0.138 V at ff_hot, so the clamp excursion row
+now misses at every corner. That is the fourth recorded attempt at the row, and it
+stays in ``signoff/pending``.
 
 The ramp sequence became short windows
 --------------------------------------

@@ -69,9 +69,11 @@ The clamp has four parts:
 An NMOS switch between the servo's output and ``in`` opens at release. The
 servo's tail and well keep their charge for microseconds after the tail switch
 opens, and without the switch that charge drains into ``in``, which moved the
-output by about 1 mV over 3 us after release. A minimum NMOS holds ``ref`` at
-vss while the clamp is off, because the open divider leaves it with no path
-but leakage, and the running amplifier then had no operating point at -40 C.
+output by about 1 mV over 3 us after release. Minimum NMOS hold ``ref``, the
+servo's tail and its output at vss while the clamp is off. Left floating they
+have no path but leakage, and the running amplifier then had no operating point
+at -40 C (``ref`` at tt, the tail and output at ss). The hold costs clamp
+excursion, because each wake then starts with the servo discharged.
 
 Both dividers need ``en`` as well as the clamp, so they stay open in
 power-down whatever ``clamp`` does. Each divider switch is driven from a local
@@ -136,20 +138,23 @@ step at tt from 0.017 V to 0.041 V on the same bench, and the settling time
 from 0.53 us to 0.59 us.
 
 Wake bench, ``signoff sim signoff/anntrim.toml wake --corner CORNER --out
-/tmp/clamp/a6_CORNER`` (extracted core, the other blocks schematic, RTL
-sequencer in d_cosim). The clamp excursion is given for the four wakes in the
-order above, in volts:
+/tmp/me/w/wake_CORNER`` (extracted core, the other blocks schematic, RTL
+sequencer in d_cosim), with the servo rest. The clamp excursion is given for the
+four wakes in the order above, in volts:
 
 =============== ============================= ============================
 Corner          clamp_excursion_v             wake_time (us)
 =============== ============================= ============================
-tt              0.073, 0.068, 0.055, 0.038    7.46, 6.36, 6.49
-ss_cold         0.057, 0.057, 0.068, 0.092    7.45, 7.49, 7.58
-ff_hot          0.083, 0.080, 0.072, 0.139    7.32, 6.68, 6.65
+tt              0.128, 0.128, 0.099, 0.098    7.46, 6.70, 6.41
+ss_cold         0.119, 0.119, 0.096, 0.098    7.45, 7.48, 7.57
+ff_hot          0.140, 0.140, 0.134, 0.138    7.32, 6.70, 6.67
 =============== ============================= ============================
 
-The row misses at ff_hot in the short drop of ``en`` and stands in
-``signoff/pending``.
+The row misses at every corner and stands in ``signoff/pending``. Before the
+servo rest, with only ``ref`` held, the same bench read 0.073, 0.068, 0.055 and
+0.038 V at tt, 0.057, 0.057, 0.068 and 0.092 V at ss_cold, and 0.083, 0.080,
+0.072 and 0.139 V at ff_hot, but the gain bench then had no operating point at
+ss and -40 C.
 
 The other benches that load the output stage, each ``signoff sim
 signoff/anntrim.toml BENCH --corner tt`` with the final clamp (extracted core,
@@ -189,14 +194,11 @@ Design failures
 Open points
 -----------
 
-* clamp_excursion misses at ff_hot, 0.139 V in the 130 ns drop of ``en``.
-  When ``en`` falls, ``out`` sits at the input level, 0.1 V from avdd/2 at
-  3.6 V, and the ceiling diode pulls ``in`` down by 80 mV, which holds ``out``
-  there through the Miller capacitor instead of letting the load return it.
-  The return of ``en`` adds a step of about 2 ns, to 0.139 V. With the diode
-  kept idle through a short drop, the same wake read 0.102 V, and the first
-  wake then missed at tt and ff_hot. A servo whose tail does not wait for the
-  bias, and which slews ``in`` faster than its present 2 V/us, is the next
-  step.
-* A3 is 23 to 24 dB against about 25 dB planned. A longer output device would
-  recover the output resistance at the cost of gate capacitance.
+* clamp_excursion misses at every corner, by up to 0.140 V at ff_hot. Each
+  wake starts with the servo's tail and output discharged by the rest that the
+  operating point needs, and the tail waits for the bias, so the servo takes
+  hold late. In the 130 ns drop of ``en`` at ff_hot, ``out`` also sits at the
+  input level, 0.1 V from avdd/2 at 3.6 V, when ``en`` falls, and the ceiling
+  diode pulls ``in`` down by 80 mV, which holds ``out`` there through the Miller
+  capacitor. A servo whose tail does not wait for the bias, and which slews
+  ``in`` faster than its present 2 V/us, is the next step.
