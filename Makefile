@@ -31,9 +31,11 @@ build/sequencer.spice: build/sequencer.json anntrim/netlist.py
 # DRAWN INPUT STAGE
 layout: build/layout/input_stage.gds
 
+# The kit's PCell loader writes its preprocessed modules under TMPDIR by a fixed name, so
+# two KLayout runs at once (a fault build beside another) need a folder each.
 build/layout/input_stage.gds: layout/input_stage.py | build
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 # LATCH-UP AND WIDE-METAL RULES
 rules: layout

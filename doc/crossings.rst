@@ -85,8 +85,12 @@ crossings, run on commit 591467b (committed cells, KLU solver) and started at 12
 Earlier runs with the sparse solver took up to 27.5 minutes at ss_bcs_cold and gave the
 same figures to 0.01 us on the bias cell before its hysteresis switch was moved.
 
-The wake and blk_output_stage rows predate the servo clamp and were not run again with
-it. The offset, chip, supply and ramp benches were not run at the crossings. The offset
+The ready bench (row ready_failsafe) gave 0 us at every crossing: at ss_bcs_hot with the
+full-swing logic level of the committed bench (0.317 V), and at the other four with the
+earlier measure, which took the first crossing of half dvdd by the flop and can only
+read a lower level (Design failures, "The logic level took a drift of the flop for a
+toggle"). The wake and blk_output_stage rows predate the servo clamp and were not run
+again with it. The offset, chip, supply and ramp benches were not run at the crossings. The offset
 bench is a 30-seed mismatch run of the whole amplifier, the chip bench a trim search
 of nine transients a corner, and the supply and ramp benches simulate the gate-level
 sequencer at about 14 CPU seconds a microsecond (the ramp sequence alone is 94 us).

@@ -583,3 +583,27 @@ fixed: ss_cold has no figure of ramp_changes. The two circuit causes left to rem
 the gated domain leaving reset while vvdd trails dvdd (a hold of en_seq until vvdd is
 near dvdd would keep it in reset), and the unpowered dvdd domain with no defined
 operating point at -40 C, which runs fg and jik need for their latched start.
+
+The CI run went over 30 minutes
+-------------------------------
+
+Seen: the clean-clone CI run of commit cd09b07 took 32 minutes on 8 cores. At ss_cold the
+ramp bench's runs jik and fg went on for about 20 minutes on two cores after runs a, e and
+h had stopped, when the bench could no longer give a figure. Fix: once a run fails, the
+bench ends the runs still going and starts no more.
+
+The servo output stage left the latched ramp runs without an operating point
+-----------------------------------------------------------------------------
+
+Seen: in the CI run of commit cd09b07, and again under ``signoff sim ... ramp --corner tt``
+after the servo rest, the ramp bench's runs fg and jik failed their start check at tt,
+with every latch in its power-up state. Their operating point with dvdd absent failed
+gmin and source stepping, and ngspice's transient fallback dropped the ``.ic`` on the
+latches. On the ramp bench's own branch, before the servo clamp and the power gate's
+capacitors were merged, the same runs had started as coded at tt. Cause, found by
+swapping blocks in hand-edited copies of the fg deck (op only, not kept): with the output
+stage of before the servo the operating point was found by source stepping, and with the
+power gate of before its capacitors it was not, so the servo output stage is the cause.
+By reading its netlist, the midpoints of its series switches (``op1``, ``on1``, ``rf1``,
+``rf4`` and ``ss``) have no path but leakage in power-down. Not fixed: ramp_changes has
+no figure at tt in the final CI run, and stays in ``signoff/pending``.

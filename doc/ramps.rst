@@ -146,6 +146,16 @@ its undefined state late and at once, and the unpowered dvdd domain has no defin
 operating point at -40 C. The stop in run e moved with the print step in a copy of its
 deck. ss_cold has no figure for these reasons.
 
+After the servo clamp was merged, runs fg and jik also fail their start check at tt.
+Their operating point with dvdd absent needed source stepping there before, and with
+the servo output stage every stepping method fails and the transient fallback again
+drops the ``.ic``. In hand-edited copies of the fg deck at tt (op only, not kept), the
+same netlist with the output stage of before the servo found its operating point by
+source stepping, and the same netlist with the power gate of before its two new
+capacitors did not, so the output stage is the cause. Reading its netlist, the
+midpoints of its series switches (``op1``, ``on1``, ``rf1``, ``rf4`` and ``ss``) have no
+path but leakage in power-down. Giving them one is the next step for tt.
+
 Runs fg and jik, the two that start with the trims latched, first started from ``.ic``
 with ``uic``. With the supplies stepping to their value in the first time step, the
 imbalance capacitor of each level shifter (avdd to sa) set every latch to its power-up

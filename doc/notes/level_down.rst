@@ -83,4 +83,35 @@ release.
 Results
 -------
 
-RESULTS_TABLE
+``blk_level_down`` from ``signoff sim signoff/anntrim.toml blk_level_down --corner C
+--out /tmp/me/ld_C``, and ``blk_ready`` from the same command with ``--out
+/tmp/me/z/C`` (and ``benches/crossings.toml`` for ss_bcs_hot), all on the schematic.
+
+======================== ========= ========= ========= ========== ====
+Figure                   tt        ss_cold   ff_hot    ss_bcs_hot Unit
+======================== ========= ========= ========= ========== ====
+ready_delay_us           1.24      1.44      1.07      1.05       us
+ready_n_ready_v          0.0000    0.0000    0.0000    0.0000     V
+ready_n_powerdown_v      1.200     1.080     1.320     1.080      V
+ready_n_low_avdd_min_v   1.200     1.080     1.320     1.080      V
+ready_n_low_dvdd_min_v   0.800     0.800     0.800     0.800      V
+ready_n_absent_v         1.200     1.080     1.320     1.080      V
+ready_lost_us            0.30      0.37      0.25      0.48       us
+dvdd_ready_ua            0.14      0.11      0.19      0.08       uA
+dvdd_powerdown_na        0.72      0.094     11.0      0.44       nA
+logic_level_v            0.303     0.457     0.175     0.317      V
+false_ready_us (4)       0         0         0         0          us
+ready_dvdd_v             0.94-1.02 0.97-1.07 0.91-0.99 1.02-1.08  V
+ready_avdd_rise_v        2.753     2.670     2.863     2.878      V
+ready_avdd_release_v     2.704     2.631     2.808     2.825      V
+======================== ========= ========= ========= ========== ====
+
+The ss_bcs_hot column of ``blk_level_down`` comes from the crossing runs of
+``doc/crossings.rst``. ``ready_n`` reads ready only with the bias running, and the
+dvdd at the first ready lies between the bias's dvdd threshold and full dvdd. The avdd
+at ready and at its release lie inside the detector window of the crossings (2.666 to
+2.880 V rising, 2.622 to 2.824 V falling), so ready_n still falls at 3.0 V and is high
+again before avdd reaches 2.5 V. The block bench at the other four crossings gave the
+same levels (Crossings). The ready bench met ready_failsafe at all five crossings, at
+four of them with the earlier logic-level measure, which took the first crossing of
+half dvdd and so can only read a lower level than the full swing.
