@@ -125,10 +125,12 @@ six segments a side, a range of at least 9 mV each way and a trimmed limit of 0.
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone CI run of commit 390557d on 2026-12-25 (``.ci/run``,
-14:37 to 14:55 UTC), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
-``table.md`` of that clone. The run ended SIGNOFF OPEN for the whole circuit, with only
-ramp_changes open, and SIGNOFF PASS for the drawn core alone.
+Every figure comes from the clean-clone CI run of commit 8f0f1a0 (``.ci/run``, 00:27 to
+00:54 UTC on 2026-12-26), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
+``table.md`` of that clone, except seven rows that the notes below the table name, whose
+table entries are from the CI run of commit 390557d and whose new figures the notes give.
+The run ended SIGNOFF OPEN for the whole circuit, with ramp_changes and clamp_excursion
+open, and SIGNOFF PASS for the drawn core alone.
 
 The input stage in these runs is the drawn core's extracted netlist (Magic), and the other
 blocks are their schematics, with junction areas and estimated wire loads. signoff's own table
@@ -157,16 +159,16 @@ figure to the nearer bound.
    * - offset_trimmed (mV)
      - -0.3 to 0.3
      - after the production trim, 30 mismatch samples
-     - -0.201 to +0.205
+     - -0.181 to +0.198
      - tt only
      - tt only
-     - 0.095 mV
+     - 0.102 mV
      - CI
      - extracted core
    * - offset_untrimmed (mV), reported
      - none
      - code 0, the same samples
-     - -0.790 to +0.891, sigma 0.40
+     - -0.554 to +0.725
      - tt only
      - tt only
      - no limit
@@ -238,10 +240,10 @@ figure to the nearer bound.
    * - wake_time (us)
      - at most 10
      - worst of the three wakes
-     - 5.68
-     - 6.36
-     - 5.59
-     - 3.64 us (ss_cold)
+     - 7.46
+     - 7.57
+     - 7.32
+     - 2.43 us (ss_cold)
      - CI
      - extracted core
    * - bias_startup (us)
@@ -256,19 +258,19 @@ figure to the nearer bound.
    * - supply_enabled (uA)
      - at most 220
      - both supplies
-     - 111.3
+     - 109.0
      - tt only
      - tt only
-     - 108.7 uA
+     - 111.0 uA
      - CI
      - extracted core
    * - supply_powerdown (uA)
      - at most 0.5
      - both supplies, 85 C
-     - 0.032
-     - 0.023
-     - 0.072
-     - 0.428 uA (ff_hot)
+     - 0.035
+     - 0.026
+     - 0.074
+     - 0.426 uA (ff_hot)
      - CI
      - extracted core
    * - ramp_changes (switches)
@@ -276,8 +278,8 @@ figure to the nearer bound.
      - both supply orders, up and down, en low and high
      - no figure
      - no figure
-     - no figure
-     - not measured
+     - 0
+     - not met (pending)
      - CI
      - extracted core
    * - function_typical (mV)
@@ -346,18 +348,26 @@ figure to the nearer bound.
    * - flow_hold_slack (ns)
      - at least 0
      - slow / fast Liberty corners, 5 % derate
-     - 0.293 / 0.124
+     - 0.116 (one figure for both corners)
      - no corner
      - no corner
-     - 0.124 ns (fast)
+     - 0.116 ns
      - CI
      - routed sequencer
 
 Notes on the table:
 
-- ramp_changes has no figure at any corner. The gate-level transient stops with "timestep too
-  small" before the count, because the sequencer sits on its own switched rail. It stands in
-  ``signoff/pending``, with the slow-ramp runs outside CI.
+- ramp_changes counts 0 in all 13 windows at ff_hot. It has no figure at tt, where the two
+  runs that start with latched trims lose that start since the servo output stage was
+  merged, or at ss_cold, where a gate-level run stops with "timestep too small". It stands
+  in ``signoff/pending`` (``doc/ramps.rst``).
+- clamp_excursion (a project row) is missed at every corner, and ready_failsafe (a project
+  row) is met with 0 us at every corner.
+- dc_gain, phase_margin, output_swing, trim_step, noise_10k, model_agreement and the flow
+  rows above keep the figures of the earlier CI run of commit 390557d. In the CI run named
+  here they read: dc_gain 90.1 dB worst (ff_hot, 85 C), phase_margin 78.6 degrees (ff_hot,
+  -40 C), output_swing 2.13 V (ss_cold, -40 C), trim_step 0.400 to 0.431 mV, noise_10k
+  17.8 nV/rtHz (ff_hot), model_agreement -8.0 to +10.0 uV, setup slack 797.76 ns.
 - The enabled current at ff_hot and 85 C is 149.9 uA, where no limit applies.
 - The core alone (``signoff/core.toml``) passed in the same run: no DRC violation, 164 devices
   and 19 ports matched in LVS, 732.5 fF of extracted wiring on 8360 um2, and steps of 0.400 to
@@ -428,4 +438,4 @@ Not yet run
 - The curves were run at tt only, and ``make plots`` is not part of CI.
 - The model bench runs at tt only, as its rows ask, and was not compared with the
   transistors at the other corners.
-- ramp_changes has no figure, as noted above.
+- ramp_changes has no figure at tt and ss_cold, as noted above.

@@ -607,3 +607,14 @@ power gate of before its capacitors it was not, so the servo output stage is the
 By reading its netlist, the midpoints of its series switches (``op1``, ``on1``, ``rf1``,
 ``rf4`` and ``ss``) have no path but leakage in power-down. Not fixed: ramp_changes has
 no figure at tt in the final CI run, and stays in ``signoff/pending``.
+
+Two fault builds raced on the kit's PCell loader
+------------------------------------------------
+
+Seen: in the clean-clone CI run of commit 52a65be the planted fault seg16_drawn_as_seg8
+was not caught, because its build failed: KLayout stopped in the kit's PCell loader with
+"No such file or directory: '/tmp/via_stack_code_pre.py'". The run before it had caught
+the same fault. Cause: the loader writes each preprocessed PCell module to TMPDIR under a
+fixed name and deletes it after loading, and the two configurations run side by side, so
+the fault builds of both drew the layout at once and one deleted the other's file. Fix:
+``make layout`` gives KLayout a temporary folder inside the build folder of its own copy.

@@ -80,6 +80,17 @@ step and a 200 ns step limit. The bench's log gives each run's CPU and wall time
 Results
 -------
 
+In the clean-clone CI run of commit 8f0f1a0 (``.ci/run``, 00:27 to 00:54 UTC on
+2026-12-26, four runs at once per corner on a machine running the rest of CI beside it),
+the bench counted 0 in all 13 windows at ff_hot, in 648 s wall and 1571 CPU s. At tt it
+gave no figure, because runs fg and jik lost their latched start once the servo output
+stage was merged (Stops), and at ss_cold none, because run h stopped at 11.489 us. Both
+ended after 300 s and 241 s, since the bench ends its other runs at the first failure.
+ramp_changes stays in ``signoff/pending``.
+
+The table below comes from runs on the ramp bench's own branch, before the servo clamp
+and the power gate's two capacitors were merged.
+
 The runs ``tt2``, ``ff_hot2`` and ``ss_cold2`` are ``ANNTRIM_RAMP_JOBS=2 signoff sim
 signoff/anntrim.toml ramp --corner CORNER --out /tmp/ramp/CORNER2`` on the current
 design, with the extracted input stage and the other blocks from their schematics. Each
@@ -214,7 +225,7 @@ on one core with KLU, against 35 to 50 minutes with the default sparse solver.
 
 We repeated the run with the current sequencer and the one-threshold input bridges
 (``signoff sim -j 2 --out /tmp/ramp/rslow benches/ramp_slow.toml ramp_slow --corner
-tt,ss_cold``, same design view). It again counted 0 in each of the four windows at both
+tt,ss_cold``, same design view, before the servo clamp was merged). It again counted 0 in each of the four windows at both
 corners. sl4 read avdd and sr5 0 V at 3.1 ms, and sl4 still read avdd after the latching
 start. Both corners took about 23 minutes, side by side.
 

@@ -68,22 +68,21 @@ Results
 
 The change was reviewed before it was built (Design review, "Review of the power gate").
 The supply and ramp benches use the gate-level sequencer and the wake bench the RTL
-sequencer in d_cosim. "Tree run" is ``signoff run signoff/anntrim.toml`` in the working
-tree on 2026-12-25, with its bench folders under ``build/signoff/anntrim/spec/``.
+sequencer in d_cosim. "CI run" is the clean-clone ``.ci/run`` of commit 8f0f1a0 on
+2026-12-26.
 
 =================== ====================================== ======================================
 Figure              Value                                  Run
 =================== ====================================== ======================================
-powerdown current   0.073 uA (ff_hot, 85 C), 0.032 uA      supply, tree run of
-                    (tt, 85 C), 0.023 uA (ss_cold, 85 C)   ``signoff/anntrim.toml``
-enabled current     111.3 uA (tt)                          supply, tree run
-wake time           5.55 to 5.68 us (tt), 5.22 to 5.59 us  wake, tree run
-                    (ff_hot), clamp released in each
-                    window
-short en pulse      clamp on 110 ns after en returns       wake, third window at 70 us, tree run
-slow avdd ramps     0 switch changes at tt and ss_cold     Slow supply ramps
-fast supply ramps   no figure, the gate-level transient    ramp (Design failures)
-                    stops before the count
+powerdown current   0.074 uA (ff_hot, 85 C), 0.035 uA      supply, CI run of commit 8f0f1a0
+                    (tt, 85 C), 0.026 uA (ss_cold, 85 C)
+enabled current     109.0 uA (tt)                          supply, CI run
+wake time           6.41 to 7.46 us (tt), 7.45 to 7.57 us  wake, CI run
+                    (ss_cold), 6.67 to 7.32 us (ff_hot)
+ready as the cells  run and run_n never read ready above   blk_ready, CI run
+see it              the logic level, at every corner
+fast supply ramps   0 changes at ff_hot, no figure at tt   ramp, CI run (Supply ramps)
+                    and ss_cold
 =================== ====================================== ======================================
 
 The supply and wake figures are on the extracted input stage with the other blocks from
