@@ -24,6 +24,16 @@ xpg 0 gate
 """
 
 
+def batch(deck, folder):
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    failed = spice.failure(output)
+    if failed:
+        raise spice.SimulationError(failed)
+    return output
+
+
 def false_ready_block():
     text = BENCH.read_text()
     start = text.index("* FALSE READY")
@@ -40,12 +50,7 @@ def run_measure(tmp_path, signals, logic_v="0.3"):
         + 'echo "false_ready_us = $&false_d"\necho "false_ready_us = $&false_c"\n'
         'echo "false_ready_us = $&false_r"\necho "false_ready_us = $&false_rn"\n'
         ".endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    failed = spice.failure(output)
-    if failed:
-        raise spice.SimulationError(failed)
+    output = batch(deck, tmp_path)
     return spice.figures(output)["false_ready_us"]
 
 
@@ -88,12 +93,7 @@ def run_logic_level(tmp_path, ratio, signals=LOGIC_SIGNALS):
         "logic level measure\n" + signals.format(ratio=ratio) + ".control\n"
         "set num_threads=1\ntran 1n 140u 0 10n\n" + logic_level_block()
         + 'echo "logic_level_v = $&logic_v"\n.endc\n.end\n')
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    failed = spice.failure(output)
-    if failed:
-        raise spice.SimulationError(failed)
+    output = batch(deck, tmp_path)
     return spice.figure(output, "logic_level_v")
 
 
