@@ -127,7 +127,7 @@ Characteristics
 
 Every figure comes from the clean-clone CI run of commit 8f0f1a0 (``.ci/run``, 00:27 to
 00:54 UTC on 2026-12-26), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
-``table.md`` of that clone, except seven rows that the notes below the table name, whose
+``table.md`` of that clone, except the rows that the notes below the table name, whose
 table entries are from the CI run of commit 390557d and whose new figures the notes give.
 The run ended SIGNOFF OPEN for the whole circuit, with ramp_changes and clamp_excursion
 open, and SIGNOFF PASS for the drawn core alone.
@@ -311,7 +311,7 @@ figure to the nearer bound.
      - model
    * - logic_bench (checks)
      - 0
-     - self-checking sequencer bench and reset test, 399,874 checks
+     - self-checking sequencer bench and reset test, 586,007 checks
      - 0
      - no corner
      - no corner
@@ -339,7 +339,7 @@ figure to the nearer bound.
    * - flow_setup_slack (ns)
      - at least 0
      - slow / fast Liberty corners, 5 % derate
-     - 796.74 / 798.05
+     - 797.76 (one figure for both corners)
      - no corner
      - no corner
      - 796.74 ns (slow)
@@ -363,11 +363,11 @@ Notes on the table:
   in ``signoff/pending`` (``doc/ramps.rst``).
 - clamp_excursion (a project row) is missed at every corner, and ready_failsafe (a project
   row) is met with 0 us at every corner.
-- dc_gain, phase_margin, output_swing, trim_step, noise_10k, model_agreement and the flow
-  rows above keep the figures of the earlier CI run of commit 390557d. In the CI run named
+- dc_gain, phase_margin, output_swing, trim_step, noise_10k, model_agreement and
+  flow_violations above keep the figures of the earlier CI run of commit 390557d. In the CI run named
   here they read: dc_gain 90.1 dB worst (ff_hot, 85 C), phase_margin 78.6 degrees (ff_hot,
   -40 C), output_swing 2.13 V (ss_cold, -40 C), trim_step 0.400 to 0.431 mV, noise_10k
-  17.8 nV/rtHz (ff_hot), model_agreement -8.0 to +10.0 uV, setup slack 797.76 ns.
+  17.8 nV/rtHz (ff_hot), model_agreement -8.0 to +10.0 uV, 0 flow violations.
 - The enabled current at ff_hot and 85 C is 149.9 uA, where no limit applies.
 - The core alone (``signoff/core.toml``) passed in the same run: no DRC violation, 164 devices
   and 19 ports matched in LVS, 732.5 fF of extracted wiring on 8360 um2, and steps of 0.400 to
