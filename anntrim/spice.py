@@ -76,6 +76,13 @@ def _recovered(lines):
     return False
 
 
+def batch(deck, cwd, timeout=120):
+    """What `ngspice -b deck` prints, stdout and stderr, run in cwd; for short decks."""
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=cwd, capture_output=True,
+                            text=True, timeout=timeout)
+    return result.stdout + result.stderr
+
+
 class Session:
     """One ngspice process that keeps its circuit, and with it its mismatch draw."""
 

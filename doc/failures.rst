@@ -605,8 +605,20 @@ swapping blocks in hand-edited copies of the fg deck (op only, not kept): with t
 stage of before the servo the operating point was found by source stepping, and with the
 power gate of before its capacitors it was not, so the servo output stage is the cause.
 By reading its netlist, the midpoints of its series switches (``op1``, ``on1``, ``rf1``,
-``rf4`` and ``ss``) have no path but leakage in power-down. Not fixed: ramp_changes has
-no figure at tt in the final CI run, and stays in ``signoff/pending``.
+``rf4`` and ``ss``) have no path but leakage in power-down. In the CI run of commit 8f0f1a0
+ramp_changes had no figure at tt.
+
+Fix: one local gate, ``servo_n`` = not (en and clamp), now drives a single switch on each
+side of both dividers, the servo's tail switch, its output switch and its three rests, so
+the series pairs and their midpoints are gone. The tail source's drain (``tl_d``) is
+parked at avdd while the servo is off, and the source device's series node (``ss``) at
+vss in power-down. In copies of the fg and jik decks at tt (op only, not kept) the
+operating point was then found by dynamic gmin stepping with every latch as coded; with
+the output stage before the change, every stepping method had failed in the same decks.
+``signoff sim signoff/anntrim.toml ramp --corner tt`` (schematic, extracted input stage)
+then counted 0 in all 13 windows. The same change moved the wake bench's worst clamp
+excursion at tt from 0.128 V to 0.139 V (``signoff sim ... wake --corner tt``);
+clamp_excursion was already pending.
 
 Two fault builds raced on the kit's PCell loader
 ------------------------------------------------

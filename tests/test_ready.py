@@ -1,4 +1,3 @@
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -25,9 +24,7 @@ xpg 0 gate
 
 
 def batch(deck, folder):
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
+    output = spice.batch(deck, folder)
     failed = spice.failure(output)
     if failed:
         raise spice.SimulationError(failed)

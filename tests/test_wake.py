@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -52,9 +51,7 @@ def run_wake(tmp_path, out=OUT, clamp=CLAMP, supply="vavdd avdd 0 3.3"):
         f"vclamp clamp_a 0 pwl({clamp})\n"
         ".ends analog\n"
         + control() + ".end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    return result.stdout + result.stderr
+    return spice.batch(deck, tmp_path)
 
 
 def test_excursion_of_each_wake(tmp_path):
