@@ -89,8 +89,13 @@ The ready bench (row ready_failsafe) gave 0 us at every crossing: at ss_bcs_hot 
 full-swing logic level of the committed bench (0.317 V), and at the other four with the
 earlier measure, which took the first crossing of half dvdd by the flop and can only
 read a lower level (Design failures, "The logic level took a drift of the flop for a
-toggle"). The wake and blk_output_stage rows predate the servo clamp and were not run
-again with it. The offset, chip, supply and ramp benches were not run at the crossings. The offset
+toggle"). The wake and blk_output_stage rows come from the output stage with the single
+servo gate (commit ee3f628, subcircuit digest 18587d6844aa), one run at a time by
+``signoff sim -j 1 --out /tmp/me/xw2/BENCH_CROSSING benches/crossings.toml BENCH --corner
+CROSSING``, started at 02:44 UTC on 2026-12-26 and done at 02:59; each wake run took about
+3 minutes. The other rows were run before that change, which only moves switches that are
+open while the amplifier runs. ``clamp_exc.`` is the project row clamp_excursion, which is
+pending (Supply ramps). The offset, chip, supply and ramp benches were not run at the crossings. The offset
 bench is a 30-seed mismatch run of the whole amplifier, the chip bench a trim search
 of nine transients a corner, and the supply and ramp benches simulate the gate-level
 sequencer at about 14 CPU seconds a microsecond (the ramp sequence alone is 94 us).
@@ -146,11 +151,16 @@ startup   ss_bcs_cold bias_startup   at most 10 us           1.17 us         cro
 startup   ss_bcs_hot  bias_startup   at most 10 us           1.12 us         crossing         met          schematic
 startup   ff_wcs_hot  bias_startup   at most 10 us           1.63 us         crossing         met          schematic
 startup   ff_wcs_cold bias_startup   at most 10 us           1.57 us         crossing         met          schematic
-wake      ff_hot_low  wake_time      at most 10 us           5.68 us         crossing         met          extracted
-wake      ss_bcs_cold wake_time      at most 10 us           5.79 us         crossing         met          extracted
-wake      ss_bcs_hot  wake_time      at most 10 us           5.69 us         crossing         met          extracted
-wake      ff_wcs_hot  wake_time      at most 10 us           6.03 us         crossing         met          extracted
-wake      ff_wcs_cold wake_time      at most 10 us           6.32 us         crossing         met          extracted
+wake      ff_hot_low  wake_time      at most 10 us           6.86 us         crossing         met          extracted
+wake      ss_bcs_cold wake_time      at most 10 us           6.92 us         crossing         met          extracted
+wake      ss_bcs_hot  wake_time      at most 10 us           6.89 us         crossing         met          extracted
+wake      ff_wcs_hot  wake_time      at most 10 us           8.16 us         crossing         met          extracted
+wake      ff_wcs_cold wake_time      at most 10 us           7.51 us         crossing         met          extracted
+wake      ff_hot_low  clamp_exc.     at most 0.1 V           0.126 V         crossing         missed       extracted
+wake      ss_bcs_cold clamp_exc.     at most 0.1 V           0.127 V         crossing         missed       extracted
+wake      ss_bcs_hot  clamp_exc.     at most 0.1 V           0.126 V         crossing         missed       extracted
+wake      ff_wcs_hot  clamp_exc.     at most 0.1 V           0.155 V         crossing         missed       extracted
+wake      ff_wcs_cold clamp_exc.     at most 0.1 V           0.130 V         crossing         missed       extracted
 ========= =========== ============== ======================= =============== ================ ============ ======================
 
 Every verdict in the table is signoff's own. Every stability run crossed 0 dB once,
@@ -328,31 +338,31 @@ from ``/tmp/xm/blkx/spec/blk_input_stage/CROSSING`` on the extracted core.
    * - blk_output_stage
      - ff_hot_low
      - clamp holds out near avdd/2, release settles well inside the wake budget, power-down in nA
-     - clamp error -26.4 mV, settles 0.46 us, 2.7 nA
+     - clamp error -1.5 mV, release step 0.103 V, settles 0.62 us, 4.7 nA
      - met
      - schematic
    * - blk_output_stage
      - ss_bcs_cold
      - as above
-     - clamp error -23.0 mV, settles 0.42 us, 2.6 nA
+     - clamp error -2.7 mV, release step 0.115 V, settles 0.61 us, 2.9 nA
      - met
      - schematic
    * - blk_output_stage
      - ss_bcs_hot
      - as above
-     - clamp error -25.0 mV, settles 0.44 us, 2.4 nA
+     - clamp error -2.8 mV, release step 0.100 V, settles 0.63 us, 2.5 nA
      - met
      - schematic
    * - blk_output_stage
      - ff_wcs_hot
      - as above
-     - clamp error -28.3 mV, settles 0.59 us, 2.9 nA
+     - clamp error -1.1 mV, release step 0.136 V, settles 0.79 us, 6.1 nA
      - met
      - schematic
    * - blk_output_stage
      - ff_wcs_cold
      - as above
-     - clamp error -20.5 mV, settles 0.52 us, 2.7 nA
+     - clamp error -1.1 mV, release step 0.120 V, settles 0.74 us, 4.7 nA
      - met
      - schematic
 

@@ -584,6 +584,70 @@ the gated domain leaving reset while vvdd trails dvdd (a hold of en_seq until vv
 near dvdd would keep it in reset), and the unpowered dvdd domain with no defined
 operating point at -40 C, which runs fg and jik need for their latched start.
 
+Gate-level transients at ss and -40 C stop at events whatever the setting
+------------------------------------------------------------------------
+
+Seen: after the output stage's single servo gate (below) gave the ramp bench 0 changes in
+every window at tt and ff_hot, ss_cold still had no figure. Runs a, e and h still stopped
+with "timestep too small", and runs fg and jik still found no operating point with dvdd
+absent. The supply bench's deck at ss and -40 C, which no row uses (supply_enabled is at
+tt and supply_powerdown at 85 C), stopped as well: at 3.502 us with the current output
+stage and at 7.502 us with the one before it (``signoff sim signoff/anntrim.toml supply
+--corner ss_cold``, and a hand-edited copy of its deck). At 3.50 us the clock's falling
+edge met the moment at which ``sense`` in level_down, falling at about 6 mV/ns once
+ready_bias had risen, crossed its buffer's threshold.
+
+What was tried, each in a hand-edited copy of the bench's deck at ss_cold with the
+committed circuit unless named, run once and not kept (the stop time, or "through"):
+
+============================================================ ========== ========== ==========
+Change to the deck                                            run a      run e      run h
+============================================================ ========== ========== ==========
+none (sparse solver, reltol 1e-5, 200 ns step limit)          2.146 us   2.802 us   11.489 us
+KLU                                                           2.066 us   not run    11.489 us
+trapezoidal integration                                       1.975 us   not run    not run
+reltol 1e-3 (a), 1e-4 (e)                                     1.926 us   2.098 us   not run
+abstol 1e-10, and 1e-9                                        not run    3.508 us,  not run
+                                                                         2.099 us
+chgtol 1e-12                                                  not run    2.303 us   not run
+step limit 5 ns (a), 2 ns (e, h)                              2.066 us   2.802 us   11.661 us
+step limit 1 ns                                               through    not run    not run
+Gear of first order (maxord 1)                                through    3.81 us,   14.2 us,
+                                                                         ended      ended
+clock from a plain pulse source, from 1.3 us                  not run    3.802 us   not run
+input from a fixed 1.5 V source                               not run    3.302 us   not run
+a 200 um LV PMOS header in place of the thick-oxide one       2.050 us   not run    9.899 us
+============================================================ ========== ========== ==========
+
+In the supply bench's deck, a Schmitt trigger in place of level_down's first buffer
+moved its stop from 3.502 to 3.525 us.
+
+Every stop lay at an event: an edge of the clock, the rise of en, or the fall of ready_n,
+and the node named was ``clk`` or a PNP of the avdd detector. The stops move with each
+setting, and none of the settings but the smallest step limit and first-order Gear got
+run a through. With first-order Gear, runs e and h passed the stops of the default
+setting but crawled: after 21 CPU minutes each they had reached 3.81 us (at a clock edge)
+and 14.2 us, and were ended there, against a CI budget of 25 minutes a corner for all
+eight runs. The LV header removes the lag of vvdd behind dvdd, and run a still
+stopped at the same place, so that lag, which the note above named as a cause, is not
+what stops it (the LV header would also leak 650 nA at ff and 85 C, against 1.8 nA).
+
+For runs fg and jik, copies of their decks at ss_cold with only the start (a 20 ns
+transient from the operating point) showed: gmin and source stepping fail with the
+single servo gate too, and also with gminsteps 100, srcsteps 100, KLU, pivtol 1e-20,
+``.ic`` at 0 V on each of the 956 nodes of the unpowered dvdd domain, and ``.ic`` on the
+avdd detector's PNP stack and the output stage's two gate-internal nodes as well. An
+operating point with the latches as coded was found only with rshunt 1e12, a 1 Tohm
+shunt on every node, which the ramp bench may not use. Starting fg and jik from zero
+with ``uic`` and the latches' ``.ic``, with avdd at full from the start, ran through but
+lost every latch that the code sets, with its set line at 0.361 V. A scan of the rshunt
+operating point (each transistor taken as on above 0.25 V of gate drive) found no node of
+the avdd domain without a driven path apart from the PNP stack, level_down's dvdd-side
+nodes and two gate-internal nodes of the output stage.
+
+Not fixed: ramp_changes has no figure at ss_cold, and stays in ``signoff/pending`` with
+0 at tt and ff_hot as its best figures.
+
 The CI run went over 30 minutes
 -------------------------------
 

@@ -146,26 +146,24 @@ jik alone takes 16 minutes. Earlier runs of the same bench (``/tmp/ramp/tt`` and
 Stops
 -----
 
-With the current sequencer every gate-level run gets through at tt and ff_hot. At
-ss_cold runs a, e and h stop with "timestep too small" (at 2.07 us, 3.80 us and
-11.49 us), and runs fg and jik fail their start check, because their operating point
-with dvdd absent is not found and ngspice's transient fallback drops the ``.ic`` on the
-latches. The design failures note ("The gate-level ramp runs stop at ss_cold") gives
-what we found behind each stop. In short, vvdd trails dvdd behind the thick-oxide
-header at ss_cold, so during a dvdd ramp with en tied to dvdd the gated domain leaves
-its undefined state late and at once, and the unpowered dvdd domain has no defined
-operating point at -40 C. The stop in run e moved with the print step in a copy of its
-deck. ss_cold has no figure for these reasons.
+With the current circuit every gate-level run gets through at tt and ff_hot. At ss_cold
+runs a, e and h stop with "timestep too small", and runs fg and jik fail their start
+check, because their operating point with dvdd absent is not found and ngspice's
+transient fallback drops the ``.ic`` on the latches. Every stop lies at an event (a
+clock edge, the rise of en or the fall of ready_n), and it moves with the solver setting.
+Of the settings tried in copies of the decks, only a 1 ns step limit and first-order
+Gear got run a through; the stepping methods, KLU and a smaller pivot tolerance did not
+find the operating point of fg and jik, which only a shunt on every node, not allowed on
+the IP's nodes, found. The design failures note "Gate-level transients at ss and -40 C
+stop at events whatever the setting" lists each attempt. ss_cold has no figure.
 
-After the servo clamp was merged, runs fg and jik also fail their start check at tt.
-Their operating point with dvdd absent needed source stepping there before, and with
-the servo output stage every stepping method fails and the transient fallback again
-drops the ``.ic``. In hand-edited copies of the fg deck at tt (op only, not kept), the
-same netlist with the output stage of before the servo found its operating point by
-source stepping, and the same netlist with the power gate of before its two new
-capacitors did not, so the output stage is the cause. Reading its netlist, the
-midpoints of its series switches (``op1``, ``on1``, ``rf1``, ``rf4`` and ``ss``) have no
-path but leakage in power-down. Giving them one is the next step for tt.
+After the servo clamp was merged, runs fg and jik failed their start check at tt as well:
+the midpoints of the output stage's series switches (``op1``, ``on1``, ``rf1``, ``rf4``
+and ``ss``) had no path but leakage in power-down, and no stepping method found the
+operating point. One local gate in the output stage now drives a single switch on each
+side of both dividers, and the two remaining series nodes are parked, so the operating
+point at tt is found by dynamic gmin stepping (design failures, "The servo output stage
+left the latched ramp runs without an operating point").
 
 Runs fg and jik, the two that start with the trims latched, first started from ``.ic``
 with ``uic``. With the supplies stepping to their value in the first time step, the
