@@ -29,7 +29,6 @@ xmfb2 sg en_n fb avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * Miller capacitor as it was, so out is not pulled off mid-supply through it.
 xrsrc avdd src_s vss rppd w=6u l=38u b=1
 xmss ss en_n src_s avdd sg13_hv_pmos w=40u l=0.45u ng=4 as=9.2p ad=7.6p ps=50.08u pd=41.44u
-xmsp ss en_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum: parks ss at vss in power-down, where the source device then stays off whatever sg holds
 xmsrc out sg ss avdd sg13_hv_pmos w=96u l=1u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 xmgs ng en in vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmout out ng vss vss sg13_hv_nmos w=80u l=0.6u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
@@ -70,7 +69,6 @@ xmvn servo servo_n vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 xmtl tl_d bias tl_s avdd sg13_hv_pmos w=64u l=1u ng=16 as=13.76p ad=12.16p ps=86.88u pd=70.08u
 xrtl avdd tl_s vss rppd w=4u l=38u b=1
 xmts tail servo_n tl_d avdd sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmtp tl_d servo avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum: parks the tail source's drain at avdd while the servo is off, so it carries no current
 xmsa sa out tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
 xmsb so ref tail tail sg13_hv_pmos w=320u l=1u ng=32 as=65.6p ad=60.8p ps=404.2u pd=335.2u
 xmma sa sa vss vss sg13_hv_nmos w=40u l=2u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u

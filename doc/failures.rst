@@ -584,6 +584,28 @@ the gated domain leaving reset while vvdd trails dvdd (a hold of en_seq until vv
 near dvdd would keep it in reset), and the unpowered dvdd domain with no defined
 operating point at -40 C, which runs fg and jik need for their latched start.
 
+Two parking switches broke an offset operating point
+----------------------------------------------------
+
+Seen: with the single servo gate, commit ee3f628 also parked two more power-down nodes of
+the output stage: the servo tail source's drain (``tl_d``) at avdd through a minimum PMOS,
+and the node between the source's series switch and the source device (``ss``) at vss
+through a minimum NMOS. In the clean-clone CI run of commit 62c6eda the offset bench then
+gave no value for mismatch sample 13 at tt: the operating point at code -1, after those
+at codes 0 and -16, failed gmin stepping, source stepping and the transient fallback, so
+offset_trimmed was not measured and CI failed. ``signoff sim signoff/anntrim.toml offset
+--corner tt`` repeated it. Cause: that operating point is marginal. Every operating point
+of the offset fixture starts with a singular matrix at the internal source node of
+level_down's sink and needs dynamic gmin stepping, and the outcome turns on small changes
+of the netlist: in copies of the sample's deck run as the bench runs them, the circuit
+with both parks failed, and the circuit with either one alone, with neither, or with the
+output stage before the single gate, found all three operating points. Fix: both parks
+are taken out. Copies of the fg and jik decks at tt (op only, not kept) still found
+their operating point with every latch as coded, by dynamic gmin stepping, without them;
+the single gate alone had removed the midpoints that stopped it. ``signoff sim ...
+offset --corner tt`` then gave all 30 samples (0.198 mV worst trimmed), and ``signoff sim
+... gain --corner ss_cold`` 94.5 dB worst.
+
 Gate-level transients at ss and -40 C stop at events whatever the setting
 ------------------------------------------------------------------------
 
@@ -674,9 +696,8 @@ ramp_changes had no figure at tt.
 
 Fix: one local gate, ``servo_n`` = not (en and clamp), now drives a single switch on each
 side of both dividers, the servo's tail switch, its output switch and its three rests, so
-the series pairs and their midpoints are gone. The tail source's drain (``tl_d``) is
-parked at avdd while the servo is off, and the source device's series node (``ss``) at
-vss in power-down. In copies of the fg and jik decks at tt (op only, not kept) the
+the series pairs and their midpoints are gone. In copies of the fg and jik decks at tt
+(op only, not kept) the
 operating point was then found by dynamic gmin stepping with every latch as coded; with
 the output stage before the change, every stepping method had failed in the same decks.
 ``signoff sim signoff/anntrim.toml ramp --corner tt`` (schematic, extracted input stage)

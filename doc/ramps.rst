@@ -161,8 +161,7 @@ After the servo clamp was merged, runs fg and jik failed their start check at tt
 the midpoints of the output stage's series switches (``op1``, ``on1``, ``rf1``, ``rf4``
 and ``ss``) had no path but leakage in power-down, and no stepping method found the
 operating point. One local gate in the output stage now drives a single switch on each
-side of both dividers, and the two remaining series nodes are parked, so the operating
-point at tt is found by dynamic gmin stepping (design failures, "The servo output stage
+side of both dividers, so the operating point at tt is found by dynamic gmin stepping (design failures, "The servo output stage
 left the latched ramp runs without an operating point").
 
 Runs fg and jik, the two that start with the trims latched, first started from ``.ic``

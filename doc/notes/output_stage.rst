@@ -70,16 +70,22 @@ An NMOS switch between the servo's output and ``in`` opens at release. The
 servo's tail and well keep their charge for microseconds after the tail switch
 opens, and without the switch that charge drains into ``in``, which moved the
 output by about 1 mV over 3 us after release. Minimum NMOS hold ``ref``, the
-servo's tail and its output at vss while the clamp is off. Left floating they
+servo's tail and its output at vss while the servo is off. Left floating they
 have no path but leakage, and the running amplifier then had no operating point
 at -40 C (``ref`` at tt, the tail and output at ss). The hold costs clamp
 excursion, because each wake then starts with the servo discharged.
 
-Both dividers need ``en`` as well as the clamp, so they stay open in
-power-down whatever ``clamp`` does. Each divider switch is driven from a local
-inverter, so the top and bottom switches change within a fraction of a
-nanosecond of each other. A lag of 1.5 ns across the output divider moved
-``out`` by 65 mV. While clamped the stage draws about 0.5 mA from avdd, most
+One local gate, ``servo_n`` = not (``en`` and clamp), and the inverter after
+it drive every switch of the clamp: one PMOS above and one NMOS below each
+divider, the servo's tail switch, its output switch and the three rests. So
+both dividers and the servo stay off in power-down whatever ``clamp`` does,
+and no pair of divider switches in series leaves a node with no path but
+leakage.
+Such midpoints, in the first servo version, left the whole circuit with no
+operating point with dvdd absent (design failures, "The servo output stage
+left the latched ramp runs without an operating point"). The top and bottom
+switches change within a fraction of a nanosecond of each other; a lag of
+1.5 ns across the output divider moved ``out`` by 65 mV. While clamped the stage draws about 0.5 mA from avdd, most
 of it in the output divider, for the 6 us of each wake.
 
 Power-down
@@ -123,19 +129,24 @@ CORNER`` (schematic):
 =================== ======= ======= =======
 Figure              tt      ss_cold ff_hot
 =================== ======= ======= =======
-out_clamped_v       1.647   1.496   1.797
-clamp_error_mv      -3.2    -4.1    -2.6
-gate_step_mv        -2.7    -7.5    1.0
-release_step_v      0.041   0.034   0.049
-release_settle_us   0.59    0.65    0.57
-powerdown_na (85 C) 3.1     2.5     3.6
+out_clamped_v       1.648   1.498   1.799
+clamp_error_mv      -1.7    -2.1    -1.4
+gate_step_mv        -1.4    -4.1    0.6
+release_step_v      0.123   0.118   0.132
+release_settle_us   0.69    0.76    0.64
+powerdown_na (85 C) 3.1     3.0     6.1
 =================== ======= ======= =======
 
-``release_settle_us`` is the time from release until ``out`` stays within
-0.5 mV of its final value. ``powerdown_na`` includes stage 2, whose tails
-still decay 10 us after the bias stops. The reference rest raised the release
-step at tt from 0.017 V to 0.041 V on the same bench, and the settling time
-from 0.53 us to 0.59 us.
+These are the runs of commit ee3f628, with the single servo gate and two
+parking switches that were later taken out (design failures, "Two parking
+switches broke an offset operating point"), made on 2026-12-26 at 02:05 UTC
+(tt) and 03:10 UTC. ``release_settle_us`` is the time
+from release until ``out`` stays within 0.5 mV of its final value.
+``powerdown_na`` includes stage 2, whose tails still decay 10 us after the bias
+stops. The reference rest raised the release step at tt from 0.017 V to 0.041
+V on the same bench, the servo rest to 0.108 V (commit 33bb326, rerun the same
+day), and the single gate to 0.123 V, with the settling time at 0.67 and then
+0.69 us.
 
 Wake bench, ``signoff sim signoff/anntrim.toml wake --corner CORNER --out
 /tmp/me/w/wake_CORNER`` (extracted core, the other blocks schematic, RTL
