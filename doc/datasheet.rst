@@ -125,11 +125,10 @@ six segments a side, a range of at least 9 mV each way and a trimmed limit of 0.
 Characteristics
 ---------------
 
-Every figure comes from the clean-clone CI run of commit 8f0f1a0 (``.ci/run``, 00:27 to
-00:54 UTC on 2026-12-26), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
-``table.md`` of that clone, except the rows that the notes below the table name, whose
-table entries are from the CI run of commit 390557d and whose new figures the notes give.
-The run ended SIGNOFF OPEN for the whole circuit, with ramp_changes and clamp_excursion
+Every figure comes from the clean-clone CI run of commit 095afd2 (``.ci/run``, 03:46 to
+04:11 UTC on 2026-12-26), whose results are in ``build/signoff/anntrim/spec/values.csv`` and
+``table.md`` of that clone, and from the bench logs under the same folder for the ramp
+counts. The run ended SIGNOFF OPEN for the whole circuit, with ramp_changes and clamp_excursion
 open, and SIGNOFF PASS for the drawn core alone.
 
 The input stage in these runs is the drawn core's extracted netlist (Magic), and the other
@@ -204,28 +203,28 @@ figure to the nearer bound.
    * - dc_gain (dB)
      - at least 74
      - worst of three output levels, -40 / 85 C
-     - 99.6 / 94.6
-     - 96.8 / 95.0
-     - 101.9 / 90.6
-     - 16.6 dB (ff_hot, 85 C)
+     - 99.3 / 94.1
+     - 96.3 / 94.5
+     - 101.7 / 90.1
+     - 16.1 dB (ff_hot, 85 C)
      - CI
      - extracted core
    * - phase_margin (deg)
      - at least 55
      - follower with the stated load, -40 / 85 C
+     - 79.9 / 80.3
      - 80.4 / 80.9
-     - 80.9 / 81.5
-     - 79.2 / 79.7
-     - 24.2 deg (ff_hot, -40 C)
+     - 78.6 / 79.1
+     - 23.6 deg (ff_hot, -40 C)
      - CI
      - extracted core
    * - output_swing (V)
      - at least 1.0
      - -40 / 85 C
-     - 2.39 / 2.65
-     - 2.15 / 2.39
-     - 2.66 / 2.89
-     - 1.15 V (ss_cold, -40 C)
+     - 2.37 / 2.61
+     - 2.13 / 2.36
+     - 2.64 / 2.86
+     - 1.13 V (ss_cold, -40 C)
      - CI
      - extracted core
    * - noise_10k (nV/rtHz), stretch
@@ -240,7 +239,7 @@ figure to the nearer bound.
    * - wake_time (us)
      - at most 10
      - worst of the three wakes
-     - 7.46
+     - 7.47
      - 7.57
      - 7.32
      - 2.43 us (ss_cold)
@@ -276,7 +275,7 @@ figure to the nearer bound.
    * - ramp_changes (switches)
      - 0
      - both supply orders, up and down, en low and high
-     - no figure
+     - 0
      - no figure
      - 0
      - not met (pending)
@@ -357,18 +356,14 @@ figure to the nearer bound.
 
 Notes on the table:
 
-- ramp_changes counts 0 in all 13 windows at ff_hot. It has no figure at tt, where the two
-  runs that start with latched trims lose that start since the servo output stage was
-  merged, or at ss_cold, where a gate-level run stops with "timestep too small". It stands
-  in ``signoff/pending`` (``doc/ramps.rst``).
-- clamp_excursion (a project row) is missed at every corner, and ready_failsafe (a project
+- ramp_changes counts 0 in all 13 windows at tt and at ff_hot (the ramp bench's logs). It
+  has no figure at ss_cold, where gate-level run h stops with "timestep too small" at
+  11.51 us, so signoff reports the row not measured. It stands in ``signoff/pending``
+  (``doc/ramps.rst``).
+- clamp_excursion (a project row) is missed at every corner: 0.139 V at tt, 0.131 V at
+  ss_cold and 0.152 V at ff_hot, the worst of four wakes each. ready_failsafe (a project
   row) is met with 0 us at every corner.
-- dc_gain, phase_margin, output_swing, trim_step, noise_10k, model_agreement and
-  flow_violations above keep the figures of the earlier CI run of commit 390557d. In the CI run named
-  here they read: dc_gain 90.1 dB worst (ff_hot, 85 C), phase_margin 78.6 degrees (ff_hot,
-  -40 C), output_swing 2.13 V (ss_cold, -40 C), trim_step 0.400 to 0.431 mV, noise_10k
-  17.8 nV/rtHz (ff_hot), model_agreement -8.0 to +10.0 uV, 0 flow violations.
-- The enabled current at ff_hot and 85 C is 149.9 uA, where no limit applies.
+- The enabled current at ff_hot and 85 C is 147.9 uA, where no limit applies.
 - The core alone (``signoff/core.toml``) passed in the same run: no DRC violation, 164 devices
   and 19 ports matched in LVS, 732.5 fF of extracted wiring on 8360 um2, and steps of 0.400 to
   0.431 mV between adjacent codes at 27 C over the three corners.
@@ -397,10 +392,12 @@ bench.
 
 Wake-up from power-down after an enabled period, ``en`` 50 ns after a clock edge, input at
 1.3 V, with the RTL sequencer in d_cosim (run ``build/plots/wake``, bench plot_wake, tt). The
-clamp trace is the level-shifted clamp on the avdd side. The servo holds ``out`` within
-about 70 mV of avdd/2 (1.65 V) until the release 6.0 us after ``en``, and the output is
-within 0.5 mV of its final value at 7.46 us. The curve was drawn with the servo clamp and
-the single-threshold d_cosim bridges.
+clamp trace is the level-shifted clamp on the avdd side. The servo holds ``out`` between
+1.61 and 1.72 V (avdd/2 is 1.65 V) until the release about 6.0 us after ``en``; in the last
+4 ns before the clamp reads released, ``out`` dips to 1.51 V, which is this wake's clamp
+excursion of 0.139 V. The output is within 0.5 mV of its final value at 7.47 us. The curve
+was drawn on commit 095afd2, with the servo clamp, its single switch gate and the
+single-threshold d_cosim bridges.
 
 .. image:: plots/wake.png
    :width: 600

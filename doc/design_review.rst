@@ -52,8 +52,8 @@ Findings of the plan's review
      - serious
      - Clamp holds out at avdd/2 through a switched rppd divider with the output
        stage in replica.
-     - wake bench, wakes with the input at 1.3 V and 1.7 V (6.41 to 7.46 us at tt
-       in the CI run of commit 8f0f1a0, with the servo clamp).
+     - wake bench, wakes with the input at 1.3 V and 1.7 V (6.36 to 7.47 us at tt
+       in the CI run of commit 095afd2, with the servo clamp).
    * - 6
      - Gain lost at the top of the output range at ff_hot.
      - serious
@@ -358,25 +358,25 @@ power-down current, and found nothing there.
        its lines and switches at its start.
      - ramp bench start checks, which fail the bench when a start is wrong.
 
-Figures after the changes, from the clean-clone CI run of commit 8f0f1a0 (``.ci/run``,
-00:27 to 00:54 UTC on 2026-12-26, extracted input stage, the other blocks from their
+Figures after the changes, from the clean-clone CI run of commit 095afd2 (``.ci/run``,
+03:46 to 04:11 UTC on 2026-12-26, extracted input stage, the other blocks from their
 schematics):
 
 - ready_failsafe: 0 us at tt, ss_cold and ff_hot. With the kit flop's full swing as the
   logic level, the ready bench also gave 0 at the five crossings (Level down).
-- ramp_changes: 0 in all 13 windows at ff_hot. No figure at tt, where runs fg and jik lost
-  their latched start once the servo output stage was merged, and none at ss_cold, where
-  run h stopped at 11.49 us. The row stays in ``signoff/pending`` (Supply ramps, and the
-  design failures "The gate-level ramp runs stop at ss_cold" and "The servo output stage
-  left the latched ramp runs without an operating point"). On the ramp bench's branch,
-  before that merge, tt also counted 0 in every window.
-- clamp_excursion: 0.128 V at tt, 0.119 V at ss_cold and 0.140 V at ff_hot after four
-  recorded attempts, pending.
+- ramp_changes: 0 in all 13 windows at tt and at ff_hot, once the output stage's switches
+  were driven from one local gate (design failure "The servo output stage left the latched
+  ramp runs without an operating point"). No figure at ss_cold, where run h stopped at
+  11.51 us; every gate-level transient tried at ss and -40 C stops at a clock, en or ready
+  event (design failure "Gate-level transients at ss and -40 C stop at events whatever
+  the setting"). The row stays in ``signoff/pending`` (Supply ramps).
+- clamp_excursion: 0.139 V at tt, 0.131 V at ss_cold and 0.152 V at ff_hot, pending after
+  four recorded attempts; the single servo gate moved it from 0.128, 0.119 and 0.140 V.
 - logic bench: 0 failures in 270,415 checks with en at 1000 phases and 26,220 line rises
   timed, and 0 in 316,592 checks of the reset test. Flow: 0 violations, setup slack
   797.76 ns, hold slack 0.116 ns.
-- wake_time 6.41 to 7.57 us, supply_enabled 109.0 uA at tt, supply_powerdown 0.074 uA at
-  ff_hot and 85 C. The CI run took 26 minutes on 8 cores.
+- wake_time 6.36 to 7.57 us, supply_enabled 109.0 uA at tt, supply_powerdown 0.074 uA at
+  ff_hot and 85 C. The CI run took 25.5 minutes on 8 cores.
 
 The power gate's ``run`` read high for 10 ns at ff_hot on the first ready bench, after the
 review. It is in Design failures, "The power gate's run read high for 10 ns on a fast

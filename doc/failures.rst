@@ -668,7 +668,8 @@ the avdd domain without a driven path apart from the PNP stack, level_down's dvd
 nodes and two gate-internal nodes of the output stage.
 
 Not fixed: ramp_changes has no figure at ss_cold, and stays in ``signoff/pending`` with
-0 at tt and ff_hot as its best figures.
+0 at tt and ff_hot as its best figures (clean-clone CI run of commit 095afd2, where run h
+stopped at 11.505 us at ss_cold).
 
 The CI run went over 30 minutes
 -------------------------------

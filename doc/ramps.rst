@@ -80,20 +80,40 @@ step and a 200 ns step limit. The bench's log gives each run's CPU and wall time
 Results
 -------
 
-In the clean-clone CI run of commit 8f0f1a0 (``.ci/run``, 00:27 to 00:54 UTC on
+In the clean-clone CI run of commit 095afd2 (``.ci/run``, 03:46 to 04:11 UTC on
 2026-12-26, four runs at once per corner on a machine running the rest of CI beside it),
-the bench counted 0 in all 13 windows at ff_hot, in 648 s wall and 1571 CPU s. At tt it
-gave no figure, because runs fg and jik lost their latched start once the servo output
-stage was merged (Stops), and at ss_cold none, because run h stopped at 11.489 us. Both
-ended after 300 s and 241 s, since the bench ends its other runs at the first failure.
-ramp_changes stays in ``signoff/pending``.
+the bench counted 0 in all 13 windows at tt and at ff_hot, with the output stage's single
+servo gate (Stops). ss_cold gave no figure, because run h stopped with "timestep too small"
+at 11.505 us and the bench then ended its other runs, after 247 s. signoff reports the row
+not measured, and ramp_changes stays in ``signoff/pending``.
+
+CPU seconds of each run's ngspice in that CI run, and wall time:
+
+============================= ===== ======= ==================
+Run                           tt    ff_hot  ss_cold
+============================= ===== ======= ==================
+e (gates)                     406   403     115, ended
+h (gates)                     319   326     117, stopped
+jik (gates)                   314   319     unread, ended
+fg (gates)                    184   180     115, ended
+a (gates)                     80    80      not run
+cd (RTL)                      66    63      not run
+lm (RTL)                      56    54      not run
+b (RTL)                       28    29      not run
+bench wall, four at once      721   693     247
+============================= ===== ======= ==================
+
+The gate-level runs took 17 to 24 % more CPU time than in the table below, on a later
+design and with the rest of CI beside them. The earlier CI run of commit 8f0f1a0
+had counted 0 in every window at ff_hot, and had no figure at tt, where runs fg and jik
+lost their latched start before the single servo gate.
 
 The table below comes from runs on the ramp bench's own branch, before the servo clamp
 and the power gate's two capacitors were merged.
 
 The runs ``tt2``, ``ff_hot2`` and ``ss_cold2`` are ``ANNTRIM_RAMP_JOBS=2 signoff sim
-signoff/anntrim.toml ramp --corner CORNER --out /tmp/ramp/CORNER2`` on the current
-design, with the extracted input stage and the other blocks from their schematics. Each
+signoff/anntrim.toml ramp --corner CORNER --out /tmp/ramp/CORNER2`` on the design of
+that branch, with the extracted input stage and the other blocks from their schematics. Each
 ran two runs at once on a machine shared with other work.
 
 ====== ===== ======= =====================================================

@@ -148,34 +148,36 @@ V on the same bench, the servo rest to 0.108 V (commit 33bb326, rerun the same
 day), and the single gate to 0.123 V, with the settling time at 0.67 and then
 0.69 us.
 
-Wake bench, ``signoff sim signoff/anntrim.toml wake --corner CORNER --out
-/tmp/me/w/wake_CORNER`` (extracted core, the other blocks schematic, RTL
-sequencer in d_cosim), with the servo rest. The clamp excursion is given for the
-four wakes in the order above, in volts:
+Wake bench in the clean-clone CI run of commit 095afd2 (extracted core, the
+other blocks schematic, RTL sequencer in d_cosim), with the servo rest and the
+single servo gate. The clamp excursion is given for the four wakes in the order
+above, in volts:
 
 =============== ============================= ============================
 Corner          clamp_excursion_v             wake_time (us)
 =============== ============================= ============================
-tt              0.128, 0.128, 0.099, 0.098    7.46, 6.70, 6.41
-ss_cold         0.119, 0.119, 0.096, 0.098    7.45, 7.48, 7.57
-ff_hot          0.140, 0.140, 0.134, 0.138    7.32, 6.70, 6.67
+tt              0.139, 0.139, 0.113, 0.111    7.47, 6.72, 6.36
+ss_cold         0.131, 0.131, 0.109, 0.106    7.45, 7.48, 7.57
+ff_hot          0.152, 0.152, 0.146, 0.145    7.32, 6.71, 6.68
 =============== ============================= ============================
 
-The row misses at every corner and stands in ``signoff/pending``. Before the
-servo rest, with only ``ref`` held, the same bench read 0.073, 0.068, 0.055 and
+The row misses at every corner and stands in ``signoff/pending``. With the
+servo rest and the clamp switches of before the single gate, the CI run of
+commit 8f0f1a0 read 0.128, 0.119 and 0.140 V worst at tt, ss_cold and ff_hot.
+Before the servo rest, with only ``ref`` held, the same bench read 0.073, 0.068, 0.055 and
 0.038 V at tt, 0.057, 0.057, 0.068 and 0.092 V at ss_cold, and 0.083, 0.080,
 0.072 and 0.139 V at ff_hot, but the gain bench then had no operating point at
 ss and -40 C.
 
-The other benches that load the output stage, each ``signoff sim
-signoff/anntrim.toml BENCH --corner tt`` with the final clamp (extracted core,
-the other blocks schematic, the supply bench with the gate-level sequencer):
+The other benches that load the output stage, at tt in the clean-clone CI run of
+commit 095afd2 (extracted core, the other blocks schematic, the supply bench with
+the gate-level sequencer):
 
 ================ ======================================= ===========
 Bench            Figure at tt                            Limit
 ================ ======================================= ===========
 gain             94.1 dB (85 C) to 105.1 dB (-40 C)      at least 74
-stability        80.1 deg (-40 C), 80.5 deg (85 C)       at least 55
+stability        79.9 deg (-40 C), 80.3 deg (85 C)       at least 55
 swing            2.37 V (-40 C), 2.61 V (85 C)           at least 1.0
 noise            16.8 nV/rtHz at 10 kHz                  stretch, 25
 supply           109.0 uA enabled, 0.035 uA off at 85 C  220, 0.5

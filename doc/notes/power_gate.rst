@@ -68,21 +68,21 @@ Results
 
 The change was reviewed before it was built (Design review, "Review of the power gate").
 The supply and ramp benches use the gate-level sequencer and the wake bench the RTL
-sequencer in d_cosim. "CI run" is the clean-clone ``.ci/run`` of commit 8f0f1a0 on
+sequencer in d_cosim. "CI run" is the clean-clone ``.ci/run`` of commit 095afd2 on
 2026-12-26.
 
 =================== ====================================== ======================================
 Figure              Value                                  Run
 =================== ====================================== ======================================
-powerdown current   0.074 uA (ff_hot, 85 C), 0.035 uA      supply, CI run of commit 8f0f1a0
+powerdown current   0.074 uA (ff_hot, 85 C), 0.035 uA      supply, CI run of commit 095afd2
                     (tt, 85 C), 0.026 uA (ss_cold, 85 C)
 enabled current     109.0 uA (tt)                          supply, CI run
-wake time           6.41 to 7.46 us (tt), 7.45 to 7.57 us  wake, CI run
-                    (ss_cold), 6.67 to 7.32 us (ff_hot)
+wake time           6.36 to 7.47 us (tt), 7.45 to 7.57 us  wake, CI run
+                    (ss_cold), 6.68 to 7.32 us (ff_hot)
 ready as the cells  run and run_n never read ready above   blk_ready, CI run
 see it              the logic level, at every corner
-fast supply ramps   0 changes at ff_hot, no figure at tt   ramp, CI run (Supply ramps)
-                    and ss_cold
+fast supply ramps   0 changes at tt and ff_hot, no figure  ramp, CI run (Supply ramps)
+                    at ss_cold
 =================== ====================================== ======================================
 
 The supply and wake figures are on the extracted input stage with the other blocks from

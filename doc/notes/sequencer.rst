@@ -275,8 +275,7 @@ Checks not made
 ---------------
 
 - The whole-circuit ramp bench counted no change at tt and ff_hot with this sequencer on
-  its own branch, and 0 at ff_hot in the CI run of commit 8f0f1a0. It has no figure at tt
-  there, since the servo output stage was merged, and none at ss_cold (Supply ramps,
-  Results).
+  its own branch, and 0 at tt and ff_hot in the CI run of commit 095afd2. It has no figure
+  at ss_cold, where the gate-level transients stop (Supply ramps, Results).
 - The dvdd ramps of the enable-age table were simulated at two ramp times at ff_hot only,
   at one clock phase each.

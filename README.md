@@ -42,7 +42,7 @@ header, and a few always-on cells hold the clamp and every trim line in power-do
 
 Every figure below comes from a run with the drawn input stage's extracted netlist and the
 other blocks from their schematics, unless the row says otherwise. "CI run" is the
-`.ci/run` of commit 8f0f1a0 on a clean clone (00:27 to 00:54 UTC on 2026-12-26), whose bench folders are under
+`.ci/run` of commit 095afd2 on a clean clone (03:46 to 04:11 UTC on 2026-12-26), whose bench folders are under
 `build/signoff/anntrim/spec/` of that clone. Corners are
 tt (3.3 V, 27 C, dvdd 1.2 V), ss_cold (ss, 3.0 V, -40 C, dvdd 1.08 V) and ff_hot
 (ff, 3.6 V, 85 C, dvdd 1.32 V), and some rows add temperatures or supplies. What is not
@@ -60,14 +60,14 @@ met or not built yet is in `signoff/pending`.
 | phase_margin | at least 55 degrees | 78.6 degrees (ff_hot, -40 C) | CI run | extracted core |
 | output_swing | at least 1.0 V | 2.13 V (ss_cold, -40 C) | CI run | extracted core |
 | noise_10k (stretch) | at most 25 nV/rtHz | 17.8 nV/rtHz (ff_hot) | CI run | extracted core |
-| wake_time | at most 10 us | 7.57 us (ss_cold); 7.46 us (tt), 7.32 us (ff_hot) | CI run | extracted core |
-| clamp_excursion (project row) | at most 0.1 V | **unmet**: 0.140 V (ff_hot), 0.128 V (tt), 0.119 V (ss_cold), pending (`doc/failures.rst`) | CI run | extracted core |
+| wake_time | at most 10 us | 7.57 us (ss_cold); 7.47 us (tt), 7.32 us (ff_hot) | CI run | extracted core |
+| clamp_excursion (project row) | at most 0.1 V | **unmet**: 0.152 V (ff_hot), 0.139 V (tt), 0.131 V (ss_cold), pending (`doc/failures.rst`) | CI run | extracted core |
 | ready_failsafe (project row) | at most 0 us | 0 us at tt, ss_cold and ff_hot (dvdd ramps with avdd absent) | CI run | schematic (bias, level_down, power gate) |
 | bias_startup | at most 10 us | 1.59 us from en (ss_cold); 0 us after a slow avdd ramp | CI run | no core |
 | supply_enabled | at most 220 uA | 109.0 uA, tt | CI run | extracted core |
 | supply_powerdown | at most 0.5 uA | 0.074 uA (ff_hot, 85 C); 0.035 uA (tt, 85 C), 0.026 uA (ss_cold, 85 C) | CI run | extracted core |
-| ramp_changes | 0 switches | 0 in all 13 windows at ff_hot; **no figure** at tt (runs fg and jik lose their latched start) and ss_cold (run h stops at 11.49 us), pending (`doc/ramps.rst`) | CI run | extracted core |
-| model_agreement | -60 to 60 uV | -8.0 to +10.0 uV over the 63 codes, tt | CI run | model against the extracted core |
+| ramp_changes | 0 switches | 0 in all 13 windows at tt and at ff_hot; **no figure** at ss_cold (run h stops at 11.51 us with "timestep too small"), so signoff reports the row not measured; pending (`doc/ramps.rst`) | CI run | extracted core |
+| model_agreement | -60 to 60 uV | -8.0 to +9.9 uV over the 63 codes, tt | CI run | model against the extracted core |
 | drift_trimmed (stretch) | at most 15 uV/C | 5.69 uV/C on the worst of 1000 model seeds, -40 to 85 C after a trim at 27 C (all 1000 seeds trim within 0.3 mV), tt | CI run | model |
 | logic_bench | 0 checks | 0 failures in 586,007 checks (270,415 against the reference model with 1000 en phases and 26,220 line rises timed, 316,592 in the reset test) | CI run | RTL in Icarus |
 | logic_reset | 0 outputs | 0 unknown outputs over 32 power-ups from random flop states, en low and en tied high | CI run | RTL in Icarus |
@@ -79,8 +79,8 @@ The drawn core alone (`signoff/core.toml`) passes DRC with no violation, matches
 schematic in LVS (164 devices, 19 ports), carries 732.5 fF of extracted wiring on
 8360 um2, and steps by 0.400 to 0.431 mV between adjacent codes at 27 C (its own
 `signoff run`). Runs outside CI are in `doc/crossings.rst`, `doc/mismatch.rst` and
-`doc/ramps.rst`. The CI run took 26 minutes on 8 cores, the ramp bench at ff_hot the
-longest single bench (11 minutes with four runs at once), and ended SIGNOFF OPEN for the
+`doc/ramps.rst`. The CI run took 25.5 minutes on 8 cores, the ramp bench at tt the
+longest single bench (12 minutes with four runs at once), and ended SIGNOFF OPEN for the
 whole circuit (ramp_changes and clamp_excursion open) and SIGNOFF PASS for the core. It
 planted five faults and caught each: a 16-unit segment drawn as an 8-unit one
 (trim_monotonic), the 16-unit segment's switch drawn at the 32-unit one's width
