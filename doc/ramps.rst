@@ -246,5 +246,12 @@ tt,ss_cold``, same design view, before the servo clamp was merged). It again cou
 corners. sl4 read avdd and sr5 0 V at 3.1 ms, and sl4 still read avdd after the latching
 start. Both corners took about 23 minutes, side by side.
 
+We ran it again with the output stage's single servo gate (commit 553d2c4, ``signoff sim
+-j 1 --out /tmp/me/rslow2/CORNER benches/ramp_slow.toml ramp_slow --corner CORNER``, the
+two corners side by side from 04:16 UTC on 2026-12-26, same design view). Each of the four
+windows again counted 0 at tt and at ss_cold, sl4 read avdd and sr5 about 0 V once the
+trims were driven, and sl4 still read avdd after the latching start. Each corner took
+about 23 minutes.
+
 What is still not simulated: 1 ms ramps of dvdd, where the RTL in d_cosim keeps its state
 while a real sequencer would lose it, and the gate-level sequencer through any 1 ms ramp.
