@@ -594,9 +594,9 @@ through a minimum NMOS. In the clean-clone CI run of commit 62c6eda the offset b
 gave no value for mismatch sample 13 at tt: the operating point at code -1, after those
 at codes 0 and -16, failed gmin stepping, source stepping and the transient fallback, so
 offset_trimmed was not measured and CI failed. ``signoff sim signoff/anntrim.toml offset
---corner tt`` repeated it. Cause: that operating point is marginal. Every operating point
-of the offset fixture starts with a singular matrix at the internal source node of
-level_down's sink and needs dynamic gmin stepping, and the outcome turns on small changes
+--corner tt`` repeated it. Cause: that operating point is marginal. Each operating point
+of that sample starts with a singular matrix at the internal source node of level_down's
+sink and needs dynamic gmin stepping, and the outcome turns on small changes
 of the netlist: in copies of the sample's deck run as the bench runs them, the circuit
 with both parks failed, and the circuit with either one alone, with neither, or with the
 output stage before the single gate, found all three operating points. Fix: both parks
@@ -613,14 +613,14 @@ Seen: after the output stage's single servo gate (below) gave the ramp bench 0 c
 every window at tt and ff_hot, ss_cold still had no figure. Runs a, e and h still stopped
 with "timestep too small", and runs fg and jik still found no operating point with dvdd
 absent. The supply bench's deck at ss and -40 C, which no row uses (supply_enabled is at
-tt and supply_powerdown at 85 C), stopped as well: at 3.502 us with the current output
-stage and at 7.502 us with the one before it (``signoff sim signoff/anntrim.toml supply
+tt and supply_powerdown at 85 C), stopped as well: at 3.502 us with the output stage of
+commit ee3f628 and at 7.502 us with the one before the single gate (``signoff sim signoff/anntrim.toml supply
 --corner ss_cold``, and a hand-edited copy of its deck). At 3.50 us the clock's falling
 edge met the moment at which ``sense`` in level_down, falling at about 6 mV/ns once
 ready_bias had risen, crossed its buffer's threshold.
 
 What was tried, each in a hand-edited copy of the bench's deck at ss_cold with the
-committed circuit unless named, run once and not kept (the stop time, or "through"):
+circuit of commit ee3f628 unless named, run once and not kept (the stop time, or "through"):
 
 ============================================================ ========== ========== ==========
 Change to the deck                                            run a      run e      run h
@@ -658,14 +658,15 @@ For runs fg and jik, copies of their decks at ss_cold with only the start (a 20 
 transient from the operating point) showed: gmin and source stepping fail with the
 single servo gate too, and also with gminsteps 100, srcsteps 100, KLU, pivtol 1e-20,
 ``.ic`` at 0 V on each of the 956 nodes of the unpowered dvdd domain, and ``.ic`` on the
-avdd detector's PNP stack and the output stage's two gate-internal nodes as well. An
+avdd detector's PNP stack and two internal nodes of the output stage (the servo mirror's
+diode and the gate's stack node) as well. An
 operating point with the latches as coded was found only with rshunt 1e12, a 1 Tohm
 shunt on every node, which the ramp bench may not use. Starting fg and jik from zero
 with ``uic`` and the latches' ``.ic``, with avdd at full from the start, ran through but
 lost every latch that the code sets, with its set line at 0.361 V. A scan of the rshunt
 operating point (each transistor taken as on above 0.25 V of gate drive) found no node of
 the avdd domain without a driven path apart from the PNP stack, level_down's dvdd-side
-nodes and two gate-internal nodes of the output stage.
+nodes and those two nodes of the output stage.
 
 Not fixed: ramp_changes has no figure at ss_cold, and stays in ``signoff/pending`` with
 0 at tt and ff_hot as its best figures (clean-clone CI run of commit 095afd2, where run h
