@@ -83,9 +83,8 @@ schematic in LVS (164 devices, 19 ports), carries 732.5 fF of extracted wiring o
 longest single bench (12 minutes with four runs at once), and ended SIGNOFF OPEN for the
 whole circuit (ramp_changes and clamp_excursion open) and SIGNOFF PASS for the core. A
 repeat on a clean clone of commit d199ad9, which after it changes only documents, the wake
-plot and the reasons in `signoff/pending` (04:44 to
-05:12 UTC), gave the same figures and verdicts in 28.3 minutes. It
-planted five faults and caught each: a 16-unit segment drawn as an 8-unit one
+plot and the reasons in `signoff/pending` (04:44 to 05:12 UTC), gave the same figures and
+verdicts in 28.3 minutes. Each run planted five faults and caught each: a 16-unit segment drawn as an 8-unit one
 (trim_monotonic), the 16-unit segment's switch drawn at the 32-unit one's width
 (model_agreement), the clamp count off by one in the sequencer (logic_bench), and in the
 core's own run the schematic twin of the segment slip and a ladder tap drawn one unit slot
