@@ -89,10 +89,10 @@ The ready bench (row ready_failsafe) gave 0 us at every crossing: at ss_bcs_hot 
 full-swing logic level of the committed bench (0.317 V), and at the other four with the
 earlier measure, which took the first crossing of half dvdd by the flop and can only
 read a lower level (Design failures, "The logic level took a drift of the flop for a
-toggle"). The wake and blk_output_stage rows come from the output stage with the single
-servo gate and the two parking switches taken out after it (commit ee3f628, subcircuit
-digest 18587d6844aa; design failures, "Two parking switches broke an offset operating
-point"), one run at a time by
+toggle"). The wake and blk_output_stage rows come from commit ee3f628 (output-stage
+subcircuit digest 18587d6844aa): the single servo gate together with two parking
+switches, which were taken out after these runs (design failures, "Two parking switches
+broke an offset operating point"). They were run one at a time by
 ``signoff sim -j 1 --out /tmp/me/xw2/BENCH_CROSSING benches/crossings.toml BENCH --corner
 CROSSING``, started at 02:44 UTC on 2026-12-26 and done at 02:59; each wake run took about
 3 minutes. The other rows were run before that change, which only moves switches that are
