@@ -412,9 +412,10 @@ Input-referred noise with the share of each group of devices, code 0, 50 ohm sou
 Predicted trim yield over 1000 mismatch seeds, with the untrimmed offset, the offset after the
 production trim and the drift after trim of each seed (bench model, tt, Verilog-A model, drawn
 from ``seeds.csv`` of the CI run above). Every seed trims to within 0.3 mV (-0.212 to +0.220
-mV). The model's untrimmed spread (sigma 0.51 mV) is wider than the 0.40 mV of the
-transistors' 30 samples, because its stage-2 mismatch is an estimate from the kit's figures
-that errs high.
+mV). The model's untrimmed spread (sigma 0.51 mV, -1.62 to +1.30 mV) is wider than that of
+the transistors, whose 30 samples of the offset row in the same CI run span -0.554 to +0.725
+mV (1.28 mV; 30 draws at a sigma of 0.51 mV span 2.1 mV on average), because the model's
+stage-2 mismatch is an estimate from the kit's figures that errs high.
 
 .. image:: plots/trim_yield.png
    :width: 600
@@ -435,4 +436,4 @@ Not yet run
 - The curves were run at tt only, and ``make plots`` is not part of CI.
 - The model bench runs at tt only, as its rows ask, and was not compared with the
   transistors at the other corners.
-- ramp_changes has no figure at tt and ss_cold, as noted above.
+- ramp_changes has no figure at ss_cold, as noted above.

@@ -179,8 +179,10 @@ against 3.53 % for the whole ladder (its switch has the only 4u finger and the l
 drive), which accounts for about 7 uV of each of those steps. Elsewhere the model follows
 the curvature of atanh and the residual to within 10 uV.
 
-Over the 1000 seeds the untrimmed offset has a sigma of 0.51 mV (-1.62 to +1.30 mV),
-against 0.40 mV over the 30 kit seeds of the ``offset`` row on the transistors. The
+Over the 1000 seeds the untrimmed offset has a sigma of 0.51 mV (-1.62 to +1.30 mV). On
+the transistors, the 30 kit seeds of the ``offset`` row span -0.554 to +0.725 mV (1.28 mV;
+clean-clone CI run of commit 095afd2, extracted core), where 30 draws at a sigma of 0.51 mV
+span 2.1 mV on average, so the model's spread errs high, as its stage-2 estimate does. The
 trim picks codes from -3 to +4 and leaves -0.212 to +0.220 mV. The drift is 1.39 uV/C
 on the mean seed and 5.69 uV/C on the worst one (seed 466, -1.62 mV untrimmed, code +4).
 
